@@ -4,15 +4,91 @@ K {}
 V {}
 S {}
 E {}
-T {typed out by wesel_bias_buffer.py beside this file} -200 -80 0 0 0.3 0.3 {}
-C {ipin.sym} -200 0 0 0 {name=p1 lab=inp}
-C {ipin.sym} -200 20 0 0 {name=p2 lab=inn}
-C {opin.sym} -200 40 0 0 {name=p3 lab=out}
-C {iopin.sym} -200 60 0 0 {name=p4 lab=vb1}
-C {iopin.sym} -200 80 0 0 {name=p5 lab=vb2}
-C {iopin.sym} -200 100 0 0 {name=p6 lab=vdda}
-C {iopin.sym} -200 120 0 0 {name=p7 lab=vssa}
-C {sg13g2_pr/sg13_hv_pmos.sym} 200 0 0 0 {name=M1
+N -300 -500 150 -500 {lab=vdda}
+N 150 -500 220 -500 {lab=vdda}
+N 220 -500 250 -500 {lab=vdda}
+N 250 -500 350 -500 {lab=vdda}
+N 350 -500 820 -500 {lab=vdda}
+N 820 -500 850 -500 {lab=vdda}
+N -300 300 120 300 {lab=vssa}
+N 120 300 150 300 {lab=vssa}
+N 150 300 320 300 {lab=vssa}
+N 320 300 350 300 {lab=vssa}
+N 350 300 820 300 {lab=vssa}
+N 820 300 850 300 {lab=vssa}
+N -300 -430 160 -430 {lab=vb1}
+N 160 -430 180 -430 {lab=vb1}
+N 160 -430 160 -470 {lab=vb1}
+N 160 -470 760 -470 {lab=vb1}
+N 760 -470 760 -430 {lab=vb1}
+N 760 -430 780 -430 {lab=vb1}
+N -300 -380 740 -380 {lab=vb2}
+N 740 -380 740 -300 {lab=vb2}
+N 740 -300 780 -300 {lab=vb2}
+N 220 -460 220 -500 {lab=vdda}
+N 220 -430 250 -430 {lab=vdda}
+N 250 -430 250 -500 {lab=vdda}
+N 220 -400 220 -350 {lab=tail}
+N 120 -350 220 -350 {lab=tail}
+N 220 -350 320 -350 {lab=tail}
+N 120 -330 120 -350 {lab=tail}
+N 320 -330 320 -350 {lab=tail}
+N 120 -300 150 -300 {lab=vdda}
+N 150 -300 150 -500 {lab=vdda}
+N 320 -300 350 -300 {lab=vdda}
+N 350 -300 350 -500 {lab=vdda}
+N -300 -300 80 -300 {lab=inn}
+N -300 -220 260 -220 {lab=inp}
+N 260 -220 260 -300 {lab=inp}
+N 260 -300 280 -300 {lab=inp}
+N 120 -270 120 100 {lab=mirror}
+N 120 100 120 170 {lab=mirror}
+N 80 200 60 200 {lab=mirror}
+N 60 200 60 100 {lab=mirror}
+N 60 100 120 100 {lab=mirror}
+N 120 100 200 100 {lab=mirror}
+N 200 100 200 200 {lab=mirror}
+N 200 200 280 200 {lab=mirror}
+N 120 230 120 300 {lab=vssa}
+N 120 200 150 200 {lab=vssa}
+N 150 200 150 300 {lab=vssa}
+N 320 -270 320 0 {lab=stage}
+N 320 0 320 170 {lab=stage}
+N 320 230 320 300 {lab=vssa}
+N 320 200 350 200 {lab=vssa}
+N 350 200 350 300 {lab=vssa}
+N 320 0 560 0 {lab=stage}
+N 560 0 740 0 {lab=stage}
+N 740 0 740 200 {lab=stage}
+N 740 200 780 200 {lab=stage}
+N 560 0 560 30 {lab=stage}
+N 560 90 560 120 {lab=zero}
+N 560 120 660 120 {lab=zero}
+N 660 120 660 90 {lab=zero}
+N 660 30 660 -50 {lab=out}
+N 660 -50 820 -50 {lab=out}
+N 820 -460 820 -500 {lab=vdda}
+N 820 -430 850 -430 {lab=vdda}
+N 850 -430 850 -500 {lab=vdda}
+N 820 -400 820 -350 {lab=source}
+N 820 -330 820 -350 {lab=source}
+N 820 -300 850 -300 {lab=source}
+N 850 -300 850 -350 {lab=source}
+N 850 -350 820 -350 {lab=source}
+N 820 -270 820 -50 {lab=out}
+N 820 -50 820 170 {lab=out}
+N 820 -50 1100 -50 {lab=out}
+N 820 230 820 300 {lab=vssa}
+N 820 200 850 200 {lab=vssa}
+N 850 200 850 300 {lab=vssa}
+C {ipin.sym} -300 -220 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 -300 0 0 {name=p2 lab=inn}
+C {opin.sym} 1100 -50 0 0 {name=p3 lab=out}
+C {iopin.sym} -300 -430 0 1 {name=p4 lab=vb1}
+C {iopin.sym} -300 -380 0 1 {name=p5 lab=vb2}
+C {iopin.sym} -300 -500 0 1 {name=p6 lab=vdda}
+C {iopin.sym} -300 300 0 1 {name=p7 lab=vssa}
+C {sg13g2_pr/sg13_hv_pmos.sym} 200 -430 0 0 {name=M1
 l=2u
 w=4.4u
 ng=1
@@ -20,12 +96,7 @@ m=8
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 30 0 0 {name=lM1D lab=tail}
-C {lab_pin.sym} 180 0 0 1 {name=lM1G lab=vb1}
-C {lab_pin.sym} 220 -30 0 0 {name=lM1S lab=vdda}
-C {lab_pin.sym} 220 0 0 0 {name=lM1B lab=vdda}
-T {tail, eight bias units, 80 uA at tt and above 30 uA at slow_cold} 250 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 0 0 0 {name=M2
+C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M2
 l=2u
 w=20u
 ng=2
@@ -33,12 +104,7 @@ m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 30 0 0 {name=lM2D lab=mirror}
-C {lab_pin.sym} 540 0 0 1 {name=lM2G lab=inn}
-C {lab_pin.sym} 580 -30 0 0 {name=lM2S lab=tail}
-C {lab_pin.sym} 580 0 0 0 {name=lM2B lab=vdda}
-T {input pair, weak to moderate inversion for gm, well on VDDA for headroom at 0 V in} 610 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 0 0 0 {name=M3
+C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M3
 l=2u
 w=20u
 ng=2
@@ -46,12 +112,7 @@ m=10
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 940 30 0 0 {name=lM3D lab=stage}
-C {lab_pin.sym} 900 0 0 1 {name=lM3G lab=inp}
-C {lab_pin.sym} 940 -30 0 0 {name=lM3S lab=tail}
-C {lab_pin.sym} 940 0 0 0 {name=lM3B lab=vdda}
-T {input pair, matched to M2} 970 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 0 0 0 {name=M4
+C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M4
 l=8u
 w=20u
 ng=1
@@ -59,12 +120,7 @@ m=4
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 -30 0 0 {name=lM4D lab=mirror}
-C {lab_pin.sym} 1260 0 0 1 {name=lM4G lab=mirror}
-C {lab_pin.sym} 1300 30 0 0 {name=lM4S lab=vssa}
-C {lab_pin.sym} 1300 0 0 0 {name=lM4B lab=vssa}
-T {mirror, four bias units at the bias unit's density} 1330 -20 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 200 220 0 0 {name=M5
+C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M5
 l=8u
 w=20u
 ng=1
@@ -72,12 +128,7 @@ m=4
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 220 190 0 0 {name=lM5D lab=stage}
-C {lab_pin.sym} 180 220 0 1 {name=lM5G lab=mirror}
-C {lab_pin.sym} 220 250 0 0 {name=lM5S lab=vssa}
-C {lab_pin.sym} 220 220 0 0 {name=lM5B lab=vssa}
-T {mirror output, long for a 50 dB first stage} 250 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 560 220 0 0 {name=M6
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -430 0 0 {name=M6
 l=2u
 w=4.4u
 ng=1
@@ -85,12 +136,7 @@ m=16
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 580 250 0 0 {name=lM6D lab=source}
-C {lab_pin.sym} 540 220 0 1 {name=lM6G lab=vb1}
-C {lab_pin.sym} 580 190 0 0 {name=lM6S lab=vdda}
-C {lab_pin.sym} 580 220 0 0 {name=lM6B lab=vdda}
-T {output source, sixteen units, 160 uA at tt and 67 uA at slow_cold} 610 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 920 220 0 0 {name=M7
+C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7
 l=2u
 w=4.4u
 ng=1
@@ -98,12 +144,7 @@ m=16
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {lab_pin.sym} 940 250 0 0 {name=lM7D lab=out}
-C {lab_pin.sym} 900 220 0 1 {name=lM7G lab=vb2}
-C {lab_pin.sym} 940 190 0 0 {name=lM7S lab=source}
-C {lab_pin.sym} 940 220 0 0 {name=lM7B lab=source}
-T {cascode, sixteen M2 units, holds M6 at the bias unit's Vsd} 970 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1280 220 0 0 {name=M8
+C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M8
 l=0.5u
 w=50u
 ng=1
@@ -111,12 +152,7 @@ m=30
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {lab_pin.sym} 1300 190 0 0 {name=lM8D lab=out}
-C {lab_pin.sym} 1260 220 0 1 {name=lM8G lab=stage}
-C {lab_pin.sym} 1300 250 0 0 {name=lM8S lab=vssa}
-C {lab_pin.sym} 1300 220 0 0 {name=lM8B lab=vssa}
-T {driver, wide and short to stay in weak inversion at code 3 and fast_hot} 1330 200 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 200 440 0 0 {name=R1
+C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=R1
 w=2e-6
 l=30e-6
 b=0
@@ -125,16 +161,25 @@ body=vssa
 model=rppd
 spiceprefix=X
 }
-C {lab_pin.sym} 200 410 0 0 {name=lR1P lab=out}
-C {lab_pin.sym} 200 470 0 0 {name=lR1M lab=zero}
-T {Rz about 4 kohm, well above 1/gm of the driver, zero into the left half plane. On the output side so that zero has a DC path and the operating point needs no gmin stepping} 250 420 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 560 440 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 560 60 0 0 {name=C1
 w=40e-6
 l=40e-6
 m=1
 model=cap_cmim
 spiceprefix=X
 }
-C {lab_pin.sym} 560 410 0 0 {name=lC1P lab=stage}
-C {lab_pin.sym} 560 470 0 0 {name=lC1M lab=zero}
-T {Cc about 2.4 pF, unity gain near 14 MHz into 5 pF} 610 420 0 0 0.2 0.2 {}
+C {lab_wire.sym} 270 -350 0 0 {name=l1 lab=tail}
+C {lab_wire.sym} 120 40 0 0 {name=l2 lab=mirror}
+C {lab_wire.sym} 440 0 0 0 {name=l3 lab=stage}
+C {lab_wire.sym} 610 120 0 0 {name=l4 lab=zero}
+C {lab_wire.sym} 820 -370 0 0 {name=l5 lab=source}
+T {tail, eight bias units, 80 uA at tt and above 30 uA at slow_cold} 260 -470 0 0 0.2 0.2 {}
+T {input pair, weak to moderate inversion for gm, well on VDDA for headroom at 0 V in} -60 -270 0 0 0.2 0.2 {}
+T {input pair, matched to M2} 360 -270 0 0 0.2 0.2 {}
+T {mirror, four bias units at the bias unit's density} -120 240 0 0 0.2 0.2 {}
+T {mirror output, long for a 50 dB first stage} 360 230 0 0 0.2 0.2 {}
+T {output source, sixteen units, 160 uA at tt and 67 uA at slow_cold} 870 -460 0 0 0.2 0.2 {}
+T {cascode, sixteen M2 units, holds M6 at the bias unit's Vsd} 870 -330 0 0 0.2 0.2 {}
+T {driver, wide and short to stay in weak inversion at code 3 and fast_hot} 870 230 0 0 0.2 0.2 {}
+T {Rz about 4 kohm, well above 1/gm of the driver, zero into the left half plane} 690 50 0 0 0.2 0.2 {}
+T {Cc about 2.4 pF, unity gain near 14 MHz into 5 pF} 380 140 0 0 0.2 0.2 {}
