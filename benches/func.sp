@@ -17,6 +17,8 @@ vcode code 0 pwl(0 0 0.2u 0 0.201u 3 3.2u 3 3.201u 252 6.2u 252 6.201u 17 9.2u 1
 vtest test_en_a 0 pwl(0 0 27.2u 0 27.201u {vddd})
 vstrobe strobe_a 0 pulse(0 {vddd} 156u 1n 1n 1u 3u 8)
 vsel sel_lad_a 0 0
+.param code_value = 0 path_value = 0
+.include $ROOT/benches/guesses.inc
 
 .control
 save v(out) v(atest)

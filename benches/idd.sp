@@ -13,6 +13,8 @@ ve_pre1 e_pre1 0 0
 ve_pre2 e_pre2 0 0
 ve_buf e_buf 0 0
 ve_lad e_lad 0 0
+.param code_value = 0 path_value = 0
+.include $ROOT/benches/guesses.inc
 
 .control
 save i(vdda)

@@ -21,6 +21,8 @@ ve_pre1 e_pre1 0 0
 ve_pre2 e_pre2 0 0
 ve_buf e_buf 0 0
 ve_lad e_lad 0 0
+.param code_value = 0 path_value = 0
+.include $ROOT/benches/guesses.inc
 
 * ac probe into lad for the ladder's source resistance
 ilad 0 xdut.xloop.lad dc 0 ac 1
@@ -33,9 +35,8 @@ let r_ladder_kohm = r_ladder / 1000
 print r_ladder_kohm
 set ac_plot = $curplot
 
-save v(out) v(xdut.xloop.lad) v(xdut.xloop.xbuffer.stage) v(vrefh) v(vrefl)
+save v(out) v(xdut.xloop.lad) v(xdut.xloop.xbuffer.stage) v(xdut.xloop.xbuffer.tail) v(vrefh) v(vrefl)
 + v(xdut.xloop.xladder.mid7) v(xdut.xloop.xladder.leg7)
-+ @n.xdut.xloop.xbuffer.xm3.nsg13_hv_pmos[vds] @n.xdut.xloop.xbuffer.xm3.nsg13_hv_pmos[vdss]
 tran 100n 256u
 echo "# code vout" > lin.dat
 let code = 0
@@ -48,9 +49,8 @@ while code < 256
     let out_3 = value
     let follow_3 = value - ladder
     meas tran gate_code3 find v(xdut.xloop.xbuffer.stage) at = $&at_time
-    meas tran pair_vds find @n.xdut.xloop.xbuffer.xm3.nsg13_hv_pmos[vds] at = $&at_time
-    meas tran pair_vdss find @n.xdut.xloop.xbuffer.xm3.nsg13_hv_pmos[vdss] at = $&at_time
-    let pair_margin_code3 = pair_vds - pair_vdss
+    meas tran tail_code3 find v(xdut.xloop.xbuffer.tail) at = $&at_time
+    let pair_vsd_code3 = tail_code3 - gate_code3
   end
   if code = 127
     let out_127 = value
@@ -60,6 +60,7 @@ while code < 256
   end
   if code = 128
     let out_128 = value
+    let offset_128_mv = (value - ladder) * 1000
     meas tran high_leg find v(xdut.xloop.xladder.leg7) at = $&at_time
     meas tran high_mid find v(xdut.xloop.xladder.mid7) at = $&at_time
     meas tran high_rail find v(vrefh) at = $&at_time
@@ -96,7 +97,7 @@ let follow_move_mv = (follow_high - follow_low) * 1000
 let switch_high_ohm = (high_rail - high_leg) / (high_leg - high_mid) * {$ac_plot}.r_ladder
 let switch_low_ohm = (low_leg - low_rail) / (low_mid - low_leg) * {$ac_plot}.r_ladder
 print switch_high_ohm switch_low_ohm
-print dnl_127_128 follow_code3_mv follow_code40_mv follow_move_mv pair_margin_code3
+print dnl_127_128 follow_code3_mv follow_code40_mv follow_move_mv pair_vsd_code3 offset_128_mv
 
 .endc
 .end

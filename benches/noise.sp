@@ -6,11 +6,9 @@ noise: output noise at mid-scale, 1 Hz to 1 MHz, estimated from .noise
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
 
-vcode code 0 128
-
-* starting guesses for the operating point, without which gmin and source stepping fail at tt
-.nodeset v(out)=0.6 v(xdut.xloop.lad)=0.6 v(xdut.xloop.vb1)=2.07 v(xdut.xloop.vb2)=0.85
-+ v(atest)=0 v(pad)=0
+.param code_value = 128 path_value = 0
+vcode code 0 {code_value}
+.include $ROOT/benches/guesses.inc
 .include $ROOT/benches/code_bits.inc
 xbits code c7 c6 c5 c4 c3 c2 c1 c0 vddd code_bits
 ve_pre1 e_pre1 0 0

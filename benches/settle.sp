@@ -6,13 +6,22 @@ settle: full-scale step from code 0 to 255 and back into 5 pF
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
 
-vcode code 0 pwl(0 0 2u 0 2.001u 255 7u 255 7.001u 0)
-.include $ROOT/benches/code_bits.inc
-xbits code c7 c6 c5 c4 c3 c2 c1 c0 vddd code_bits
+* every bit steps together with a 1 ns edge, so the std-cell drivers see real edges
+vbits bits 0 pwl(0 0 2u 0 2.001u {vddd} 7u {vddd} 7.001u 0)
+v7 c7 bits 0
+v6 c6 bits 0
+v5 c5 bits 0
+v4 c4 bits 0
+v3 c3 bits 0
+v2 c2 bits 0
+v1 c1 bits 0
+v0 c0 bits 0
 ve_pre1 e_pre1 0 0
 ve_pre2 e_pre2 0 0
 ve_buf e_buf 0 0
 ve_lad e_lad 0 0
+.param code_value = 0 path_value = 0
+.include $ROOT/benches/guesses.inc
 
 .control
 save v(out) v(xdut.xloop.d7)
@@ -52,5 +61,16 @@ if fall_ns > settle_ns
   let settle_ns = fall_ns
 end
 print settle_ns
+
+* overshoot past the final level of each edge
+meas tran rise_peak max v(out) from = 2u to = 6.95u
+meas tran fall_dip min v(out) from = 7u to = 11.95u
+let rise_over_mv = (rise_peak - high) * 1000
+let fall_over_mv = (low - fall_dip) * 1000
+let overshoot_mv = rise_over_mv
+if fall_over_mv > overshoot_mv
+  let overshoot_mv = fall_over_mv
+end
+print rise_over_mv fall_over_mv overshoot_mv
 .endc
 .end

@@ -3,21 +3,25 @@ stab: unity-gain loop of the buffer by Tian's probe at codes 3, 128 and 252
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/fixture.inc
 
-xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
+* the loop level sits one instance down, as in the other benches, so that they share their guesses
+.subckt wesel_analog_open dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
++ vrefh vrefl out fb atest vdda vssa vddd vssd
+xloop dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out fb atest vdda vssa vddd vssd wesel_analog_loop
+.ends
+xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
++ vrefh vrefl out fb atest vdda vssa vddd vssd wesel_analog_open
 
 * probe between the output and the buffer's inverting input
 vprobe out fb dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 
 * code and path are parameters, and each run re-reads the deck, so that the operating-point guesses
-* below follow the code
+* follow the code
 .param code_value = 128 path_value = 0
 vcode code 0 {code_value}
-
-* starting guesses for the operating point, without which gmin and source stepping fail at tt
-.nodeset v(out)={1.2*code_value/256} v(fb)={1.2*code_value/256} v(xdut.lad)={1.2*code_value/256}
-+ v(xdut.vb1)=2.07 v(xdut.vb2)=0.85 v(atest)=0 v(pad)=0
+.include $ROOT/benches/guesses.inc
+.nodeset v(fb)={1.2*code_value/256}
 .include $ROOT/benches/code_bits.inc
 xbits code c7 c6 c5 c4 c3 c2 c1 c0 vddd code_bits
 ve_pre1 e_pre1 0 0
@@ -30,6 +34,7 @@ ve_lad e_lad 0 0
 set pm_worst = 360
 set pm_test_worst = 360
 set ugf_low = 1e6
+set ugf_mid = 1e6
 foreach path 0 1
   foreach code 3 128 252
     alterparam code_value = $code
@@ -55,6 +60,11 @@ foreach path 0 1
       if ugf_mhz < $ugf_low
         set ugf_low = "$&ugf_mhz"
       end
+      if $code > 3
+        if ugf_mhz < $ugf_mid
+          set ugf_mid = "$&ugf_mhz"
+        end
+      end
       if margin < $pm_worst
         set pm_worst = "$&margin"
       end
@@ -68,5 +78,6 @@ end
 echo "pm_deg = $pm_worst"
 echo "pm_test_deg = $pm_test_worst"
 echo "ugf_low_mhz = $ugf_low"
+echo "ugf_mid_mhz = $ugf_mid"
 .endc
 .end

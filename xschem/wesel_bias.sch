@@ -53,13 +53,13 @@ model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 200 100 0 0 {name=M3
-l=8u
-w=20u
+l=4u
+w=12u
 ng=1
 m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-T {unit source, about 10 uA at tt, Vsg near 1.25 V} 290 -230 0 0 0.2 0.2 {}
+T {unit source, about 10 uA at tt, 4 uA at slow_cold and 17 uA at fast_hot} 290 -230 0 0 0.2 0.2 {}
 T {same unit in its own n-well, so vb1 is the cascode's source level} 290 -80 0 0 0.2 0.2 {}
-T {mirror unit, long for the first stage's gain, vb2 near 0.85 V} 290 70 0 0 0.2 0.2 {}
+T {mirror unit, vb2 near 0.9 V, short enough for a fast mirror} 290 70 0 0 0.2 0.2 {}

@@ -41,13 +41,14 @@ N -300 -300 80 -300 {lab=inn}
 N -300 -220 260 -220 {lab=inp}
 N 260 -220 260 -300 {lab=inp}
 N 260 -300 280 -300 {lab=inp}
-N 120 -270 120 100 {lab=mirror}
-N 120 100 120 170 {lab=mirror}
+N 120 -270 120 60 {lab=mirror}
+N 120 60 120 80 {lab=mirror}
+N 120 140 120 170 {lab=diode}
 N 80 200 60 200 {lab=mirror}
-N 60 200 60 100 {lab=mirror}
-N 60 100 120 100 {lab=mirror}
-N 120 100 200 100 {lab=mirror}
-N 200 100 200 200 {lab=mirror}
+N 60 200 60 60 {lab=mirror}
+N 60 60 120 60 {lab=mirror}
+N 120 60 200 60 {lab=mirror}
+N 200 60 200 200 {lab=mirror}
 N 200 200 280 200 {lab=mirror}
 N 120 230 120 300 {lab=vssa}
 N 120 200 150 200 {lab=vssa}
@@ -92,39 +93,39 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 200 -430 0 0 {name=M1
 l=2u
 w=4.4u
 ng=1
-m=8
+m=4
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M2
 l=2u
-w=20u
-ng=2
-m=10
+w=50u
+ng=1
+m=4
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M3
 l=2u
-w=20u
-ng=2
-m=10
+w=50u
+ng=1
+m=4
 model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 100 200 0 0 {name=M4
-l=8u
-w=20u
+l=4u
+w=12u
 ng=1
-m=4
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 300 200 0 0 {name=M5
-l=8u
-w=20u
+l=4u
+w=12u
 ng=1
-m=4
+m=2
 model=sg13_hv_nmos
 spiceprefix=X
 }
@@ -132,7 +133,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 800 -430 0 0 {name=M6
 l=2u
 w=4.4u
 ng=1
-m=16
+m=20
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -140,7 +141,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 800 -300 0 0 {name=M7
 l=2u
 w=4.4u
 ng=1
-m=16
+m=20
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -154,7 +155,16 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=R1
 w=2e-6
-l=30e-6
+l=22e-6
+b=0
+m=1
+body=vssa
+model=rppd
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 120 110 0 0 {name=R2
+w=1e-6
+l=40e-6
 b=0
 m=1
 body=vssa
@@ -169,17 +179,22 @@ model=cap_cmim
 spiceprefix=X
 }
 C {lab_wire.sym} 270 -350 0 0 {name=l1 lab=tail}
-C {lab_wire.sym} 120 40 0 0 {name=l2 lab=mirror}
+C {lab_wire.sym} 120 20 0 0 {name=l2 lab=mirror}
+C {lab_wire.sym} 120 155 0 0 {name=l6 lab=diode}
 C {lab_wire.sym} 440 0 0 0 {name=l3 lab=stage}
 C {lab_wire.sym} 610 120 0 0 {name=l4 lab=zero}
 C {lab_wire.sym} 820 -370 0 0 {name=l5 lab=source}
-T {tail, eight bias units, 80 uA at tt and above 30 uA at slow_cold} 260 -470 0 0 0.2 0.2 {}
-T {input pair, weak to moderate inversion for gm, well on VDDA for headroom at 0 V in} -60 -270 0 0 0.2 0.2 {}
-T {input pair, matched to M2} 360 -270 0 0 0.2 0.2 {}
-T {mirror, four bias units at the bias unit's density} -120 240 0 0 0.2 0.2 {}
-T {mirror output, long for a 50 dB first stage} 360 230 0 0 0.2 0.2 {}
-T {output source, sixteen units, 160 uA at tt and 67 uA at slow_cold} 870 -460 0 0 0.2 0.2 {}
-T {cascode, sixteen M2 units, holds M6 at the bias unit's Vsd} 870 -330 0 0 0.2 0.2 {}
+T {tail, four bias units, 40 uA at tt and 15 uA at slow_cold} 260 -470 0 0 0.2 0.2 {}
+T {pair in moderate inversion, 400 um2 a side for 0.23 mV of threshold mismatch,
+well on VDDA so that body effect keeps it saturated at a 0 V input} -60 -270 0 0 0.2 0.2 {}
+T {matched to M2} 360 -270 0 0 0.2 0.2 {}
+T {about 10 kohm, drops M4's drain to the driver's gate level, so that M4 and M5
+see the same Vds and the weak-inversion driver adds no systematic offset} -220 100 0 0 0.2 0.2 {}
+T {mirror, two bias units a side, short enough to keep its pole near 3x unity gain} -120 240 0 0 0.2 0.2 {}
+T {mirror output, matched to M4} 360 230 0 0 0.2 0.2 {}
+T {output source, twenty units, five times the tail, so that the output stage outruns
+the first stage's slew into 5 pF and the driver gate never collapses} 870 -460 0 0 0.2 0.2 {}
+T {cascode, twenty M2 units, holds M6 at the bias unit's Vsd} 870 -330 0 0 0.2 0.2 {}
 T {driver, wide and short to stay in weak inversion at code 3 and fast_hot} 870 230 0 0 0.2 0.2 {}
-T {Rz about 4 kohm, well above 1/gm of the driver, zero into the left half plane} 690 50 0 0 0.2 0.2 {}
-T {Cc about 2.4 pF, unity gain near 14 MHz into 5 pF} 380 140 0 0 0.2 0.2 {}
+T {Rz about 3 kohm, puts the zero in the left half plane near 2x unity gain} 690 50 0 0 0.2 0.2 {}
+T {Cc 2.4 pF, unity gain 13.5 MHz at tt and 7.6 MHz at slow_cold, where the bias current falls to 0.4x} 380 140 0 0 0.2 0.2 {}

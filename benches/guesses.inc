@@ -1,0 +1,20 @@
+* starting guesses for the operating point at code_value and path_value, which each deck sets
+* every latch starts on its settled side, so no operating point needs gmin, source stepping or the
+* transient fallback. At code 0 the driver is out of saturation and its gate sits near 1.1 V
+.nodeset v(out)={1.2*code_value/256} v(xdut.xloop.lad)={1.2*code_value/256}
++ v(xdut.xloop.vb1)={vdd-1.2} v(xdut.xloop.vb2)=0.9 v(xdut.xloop.xbuffer.tail)={1.4+1.2*code_value/256}
++ v(xdut.xloop.xbuffer.mirror)=0.9 v(xdut.xloop.xbuffer.diode)=0.65 v(xdut.xloop.xbuffer.stage)={code_value < 1.5 ? 1.1 : 0.6}
++ v(xdut.xloop.xbuffer.source)={vdd-1.2} v(atest)=0 v(pad)=0
++ v(xdut.xloop.xls7.x)={vdd*(floor(code_value/128)-2*floor(code_value/256))} v(xdut.xloop.xls7.xb)={vdd*(1-(floor(code_value/128)-2*floor(code_value/256)))} v(xdut.xloop.d7)={vdd*(floor(code_value/128)-2*floor(code_value/256))} v(xdut.xloop.db7)={vdd*(1-(floor(code_value/128)-2*floor(code_value/256)))}
++ v(xdut.xloop.xls6.x)={vdd*(floor(code_value/64)-2*floor(code_value/128))} v(xdut.xloop.xls6.xb)={vdd*(1-(floor(code_value/64)-2*floor(code_value/128)))} v(xdut.xloop.d6)={vdd*(floor(code_value/64)-2*floor(code_value/128))} v(xdut.xloop.db6)={vdd*(1-(floor(code_value/64)-2*floor(code_value/128)))}
++ v(xdut.xloop.xls5.x)={vdd*(floor(code_value/32)-2*floor(code_value/64))} v(xdut.xloop.xls5.xb)={vdd*(1-(floor(code_value/32)-2*floor(code_value/64)))} v(xdut.xloop.d5)={vdd*(floor(code_value/32)-2*floor(code_value/64))} v(xdut.xloop.db5)={vdd*(1-(floor(code_value/32)-2*floor(code_value/64)))}
++ v(xdut.xloop.xls4.x)={vdd*(floor(code_value/16)-2*floor(code_value/32))} v(xdut.xloop.xls4.xb)={vdd*(1-(floor(code_value/16)-2*floor(code_value/32)))} v(xdut.xloop.d4)={vdd*(floor(code_value/16)-2*floor(code_value/32))} v(xdut.xloop.db4)={vdd*(1-(floor(code_value/16)-2*floor(code_value/32)))}
++ v(xdut.xloop.xls3.x)={vdd*(floor(code_value/8)-2*floor(code_value/16))} v(xdut.xloop.xls3.xb)={vdd*(1-(floor(code_value/8)-2*floor(code_value/16)))} v(xdut.xloop.d3)={vdd*(floor(code_value/8)-2*floor(code_value/16))} v(xdut.xloop.db3)={vdd*(1-(floor(code_value/8)-2*floor(code_value/16)))}
++ v(xdut.xloop.xls2.x)={vdd*(floor(code_value/4)-2*floor(code_value/8))} v(xdut.xloop.xls2.xb)={vdd*(1-(floor(code_value/4)-2*floor(code_value/8)))} v(xdut.xloop.d2)={vdd*(floor(code_value/4)-2*floor(code_value/8))} v(xdut.xloop.db2)={vdd*(1-(floor(code_value/4)-2*floor(code_value/8)))}
++ v(xdut.xloop.xls1.x)={vdd*(floor(code_value/2)-2*floor(code_value/4))} v(xdut.xloop.xls1.xb)={vdd*(1-(floor(code_value/2)-2*floor(code_value/4)))} v(xdut.xloop.d1)={vdd*(floor(code_value/2)-2*floor(code_value/4))} v(xdut.xloop.db1)={vdd*(1-(floor(code_value/2)-2*floor(code_value/4)))}
++ v(xdut.xloop.xls0.x)={vdd*(floor(code_value/1)-2*floor(code_value/2))} v(xdut.xloop.xls0.xb)={vdd*(1-(floor(code_value/1)-2*floor(code_value/2)))} v(xdut.xloop.d0)={vdd*(floor(code_value/1)-2*floor(code_value/2))} v(xdut.xloop.db0)={vdd*(1-(floor(code_value/1)-2*floor(code_value/2)))}
++ v(xdut.xloop.xls_pre1.x)=0 v(xdut.xloop.xls_pre1.xb)={vdd} v(xdut.xloop.en_pre1_hv)=0 v(xdut.xloop.en_pre1_hvb)={vdd}
++ v(xdut.xloop.xls_pre2.x)=0 v(xdut.xloop.xls_pre2.xb)={vdd} v(xdut.xloop.en_pre2_hv)=0 v(xdut.xloop.en_pre2_hvb)={vdd}
++ v(xdut.xloop.xls_lad.x)=0 v(xdut.xloop.xls_lad.xb)={vdd} v(xdut.xloop.en_lad_hv)=0 v(xdut.xloop.en_lad_hvb)={vdd}
++ v(xdut.xloop.xls_buf.x)={vdd*path_value} v(xdut.xloop.xls_buf.xb)={vdd*(1-path_value)}
++ v(xdut.xloop.en_buf_hv)={vdd*path_value} v(xdut.xloop.en_buf_hvb)={vdd*(1-path_value)}
