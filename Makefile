@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/seq/wesel_seq.vvp
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists rtl test func signoff clean
+.PHONY: all netlists rtl test func signoff crossings mismatch clean
 
 all: netlists rtl
 
@@ -41,6 +41,23 @@ func: all
 
 signoff: all
 	signoff run signoff/wesel.toml
+
+# each block's shortest bench at the crossings of the specification's ranges, outside CI
+JOBS ?= 4
+CROSSING_BENCHES := stab psrr settle startup lin
+crossings: all
+	signoff sim signoff/wesel.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=3.6 --samples 0 \
+	  -j $(JOBS) --out build/crossings/slow_cold_vdda_3v6
+	signoff sim signoff/wesel.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0 --samples 0 \
+	  -j $(JOBS) --out build/crossings/fast_hot_vdda_3v0
+	signoff sim crossings/wesel_crossings.toml $(CROSSING_BENCHES) --corner ss_bcs_cold,ff_wcs_hot \
+	  --samples 0 -j $(JOBS) --out build/crossings/passives
+	signoff sim crossings/wesel_crossings.toml pairsat --schematic --samples 0 -j $(JOBS) \
+	  --corner tt,slow_cold,fast_hot,ss_bcs_cold,ff_wcs_hot --out build/crossings/pair
+
+# thirty mismatch samples a corner on a seed that CI does not use
+mismatch: all
+	signoff sim signoff/wesel.toml lin --samples 30 --seed 7 -j $(JOBS) --out build/mismatch
 
 clean:
 	rm -rf build

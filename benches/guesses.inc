@@ -1,9 +1,9 @@
 * starting guesses for the operating point at code_value and path_value, which each deck sets
 * every latch starts on its settled side, so no operating point needs gmin, source stepping or the
-* transient fallback. At code 0 the driver is out of saturation and its gate sits near 1.1 V
+* transient fallback. At the lowest codes the driver is out of saturation and its gate sits higher
 .nodeset v(out)={1.2*code_value/256} v(xdut.xloop.lad)={1.2*code_value/256}
 + v(xdut.xloop.vb1)={vdd-1.2} v(xdut.xloop.vb2)=0.9 v(xdut.xloop.xbuffer.tail)={1.4+1.2*code_value/256}
-+ v(xdut.xloop.xbuffer.mirror)=0.9 v(xdut.xloop.xbuffer.diode)=0.65 v(xdut.xloop.xbuffer.stage)={code_value < 1.5 ? 1.1 : 0.6}
++ v(xdut.xloop.xbuffer.mirror)=0.9 v(xdut.xloop.xbuffer.diode)=0.65 v(xdut.xloop.xbuffer.stage)={code_value < 1.5 ? 1.1 : (code_value < 8 ? 0.7 : 0.6)}
 + v(xdut.xloop.xbuffer.source)={vdd-1.2} v(atest)=0 v(pad)=0
 + v(xdut.xloop.xls7.x)={vdd*(floor(code_value/128)-2*floor(code_value/256))} v(xdut.xloop.xls7.xb)={vdd*(1-(floor(code_value/128)-2*floor(code_value/256)))} v(xdut.xloop.d7)={vdd*(floor(code_value/128)-2*floor(code_value/256))} v(xdut.xloop.db7)={vdd*(1-(floor(code_value/128)-2*floor(code_value/256)))}
 + v(xdut.xloop.xls6.x)={vdd*(floor(code_value/64)-2*floor(code_value/128))} v(xdut.xloop.xls6.xb)={vdd*(1-(floor(code_value/64)-2*floor(code_value/128)))} v(xdut.xloop.d6)={vdd*(floor(code_value/64)-2*floor(code_value/128))} v(xdut.xloop.db6)={vdd*(1-(floor(code_value/64)-2*floor(code_value/128)))}
