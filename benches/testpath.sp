@@ -8,9 +8,9 @@ testpath: both test paths through the sequencer into the pad and tester, codes 2
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
 
-* tester: load 252, enter test mode at 2 us (the buffered path closes near 128 us),
-* then per code read the buffered path, switch to the ladder path, read it and switch back.
-* seven strobes wrap 252 to 3, and 125 more reach 128
+* tester: load 252, enter test mode at 2 us (the buffered path closes near 128 us, and the sequencer
+* takes a path change from about 129 us on), then per code read the buffered path, switch to the
+* ladder path, read it and switch back. seven strobes wrap 252 to 3, and 125 more reach 128
 vrst rst_n_a 0 pwl(0 0 100n 0 101n {vddd})
 vcode code 0 pwl(0 0 0.2u 0 0.201u 252)
 vtest test_en_a 0 pwl(0 0 2u 0 2.001u {vddd})

@@ -1,6 +1,7 @@
 module wesel_seq #(
     parameter int PRE1_CYCLES = 6000,
-    parameter int PRE2_CYCLES = 300
+    parameter int PRE2_CYCLES = 300,
+    parameter int SETTLE_CYCLES = 50
 ) (
     input  logic       clk,
     input  logic       rst_n,
@@ -15,7 +16,10 @@ module wesel_seq #(
     output logic       en_lad
 );
 
-  localparam int COUNT_BITS = $clog2(PRE1_CYCLES > PRE2_CYCLES ? PRE1_CYCLES : PRE2_CYCLES) + 1;
+  localparam int LONGEST = PRE1_CYCLES > PRE2_CYCLES ?
+      (PRE1_CYCLES > SETTLE_CYCLES ? PRE1_CYCLES : SETTLE_CYCLES) :
+      (PRE2_CYCLES > SETTLE_CYCLES ? PRE2_CYCLES : SETTLE_CYCLES);
+  localparam int COUNT_BITS = $clog2(LONGEST) + 1;
 
   typedef enum logic [2:0] {
     NORMAL,
@@ -23,7 +27,9 @@ module wesel_seq #(
     GAP1,
     PRECHARGE2,
     GAP2,
-    PATH
+    SETTLE,
+    PATH,
+    CHANGE
   } state_t;
 
   // reset release
@@ -109,19 +115,31 @@ module wesel_seq #(
             state   <= GAP2;
             en_pre2 <= 1'b0;
           end else count <= count - 1'b1;
+        // The buffered path always follows the precharge, whatever sel_lad says, and holds for
+        // SETTLE_CYCLES so that ATEST settles through the isolation resistor. Closing the ladder
+        // gate on the precharge residue would drag lad, and OUT with it.
         GAP2: begin
+          state    <= SETTLE;
+          count    <= COUNT_BITS'(SETTLE_CYCLES - 1);
+          path_lad <= 1'b0;
+          en_buf   <= 1'b1;
+        end
+        SETTLE:
+          if (count == 0) state <= PATH;
+          else count <= count - 1'b1;
+        PATH:
+          // both path gates off for one clock on every change
+          if (lad_selected != path_lad) begin
+            state  <= CHANGE;
+            en_buf <= 1'b0;
+            en_lad <= 1'b0;
+          end
+        CHANGE: begin
           state    <= PATH;
           path_lad <= lad_selected;
           en_buf   <= !lad_selected;
           en_lad   <= lad_selected;
         end
-        PATH:
-          // both path gates off for one clock on every change
-          if (lad_selected != path_lad) begin
-            state  <= GAP2;
-            en_buf <= 1'b0;
-            en_lad <= 1'b0;
-          end
         default: state <= NORMAL;
       endcase
     end
