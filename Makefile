@@ -9,7 +9,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/seq/wesel_seq.vvp
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists rtl test func signoff crossings mismatch clean
+.PHONY: all netlists rtl test func signoff crossings mismatch rules clean
 
 all: netlists rtl
 
@@ -42,17 +42,18 @@ func: all
 signoff: all
 	signoff run signoff/wesel.toml
 
-# each block's shortest bench at the crossings of the specification's ranges, outside CI
+# each block's shortest bench at the crossings of the specification's ranges, outside CI. A missed
+# row must not stop the others, so every line runs and the logs record the misses
 JOBS ?= 4
-CROSSING_BENCHES := stab psrr settle startup lin
+CROSSING_BENCHES := stab psrr settle startup lin ladder_entry
 crossings: all
-	signoff sim signoff/wesel.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=3.6 --samples 0 \
+	-signoff sim signoff/wesel.toml $(CROSSING_BENCHES) --corner slow_cold --at vdd=3.6 --samples 0 \
 	  -j $(JOBS) --out build/crossings/slow_cold_vdda_3v6
-	signoff sim signoff/wesel.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0 --samples 0 \
+	-signoff sim signoff/wesel.toml $(CROSSING_BENCHES) --corner fast_hot --at vdd=3.0 --samples 0 \
 	  -j $(JOBS) --out build/crossings/fast_hot_vdda_3v0
-	signoff sim crossings/wesel_crossings.toml $(CROSSING_BENCHES) --corner ss_bcs_cold,ff_wcs_hot \
+	-signoff sim crossings/wesel_crossings.toml $(CROSSING_BENCHES) --corner ss_bcs_cold,ff_wcs_hot \
 	  --samples 0 -j $(JOBS) --out build/crossings/passives
-	signoff sim crossings/wesel_crossings.toml pairsat --schematic --samples 0 -j $(JOBS) \
+	-signoff sim crossings/wesel_crossings.toml pairsat --schematic --samples 0 -j $(JOBS) \
 	  --corner tt,slow_cold,fast_hot,ss_bcs_cold,ff_wcs_hot --out build/crossings/pair
 
 # thirty mismatch samples a corner on a seed that CI does not use
@@ -61,3 +62,10 @@ mismatch: all
 
 clean:
 	rm -rf build
+
+# the project's own measurements of LU.b and the wide-metal spacing rules on the drawn core
+RULE_GDS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds
+rules: $(RULE_GDS)
+	for gds in $(RULE_GDS); do \
+	  $(PYTHON) -m wesel.latchup $$gds && $(PYTHON) -m wesel.metal_spacing $$gds || exit 1; \
+	done

@@ -101,7 +101,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 100 -300 0 0 {name=M2
 l=2u
 w=50u
 ng=1
-m=4
+m=8
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -109,7 +109,7 @@ C {sg13g2_pr/sg13_hv_pmos.sym} 300 -300 0 0 {name=M3
 l=2u
 w=50u
 ng=1
-m=4
+m=8
 model=sg13_hv_pmos
 spiceprefix=X
 }
@@ -172,8 +172,8 @@ model=rppd
 spiceprefix=X
 }
 C {sg13g2_pr/cap_cmim.sym} 560 60 0 0 {name=C1
-w=40e-6
-l=40e-6
+w=44e-6
+l=44e-6
 m=1
 model=cap_cmim
 spiceprefix=X
@@ -185,8 +185,8 @@ C {lab_wire.sym} 440 0 0 0 {name=l3 lab=stage}
 C {lab_wire.sym} 610 120 0 0 {name=l4 lab=zero}
 C {lab_wire.sym} 820 -370 0 0 {name=l5 lab=source}
 T {tail, four bias units, 40 uA at tt and 15 uA at slow_cold} 260 -470 0 0 0.2 0.2 {}
-T {pair in moderate inversion, 400 um2 a side for 0.23 mV of threshold mismatch,
-well on VDDA so that body effect keeps it saturated at a 0 V input} -60 -270 0 0 0.2 0.2 {}
+T {pair in moderate inversion, 800 um2 a side, wide so that its gm holds the mirror's
+mismatch to 0.7 mV sigma at the input, well on VDDA so that it stays saturated at a 0 V input} -60 -270 0 0 0.2 0.2 {}
 T {matched to M2} 360 -270 0 0 0.2 0.2 {}
 T {about 10 kohm, drops M4's drain to the driver's gate level, so that M4 and M5
 see the same Vds and the weak-inversion driver adds no systematic offset} -220 100 0 0 0.2 0.2 {}
@@ -197,4 +197,4 @@ the first stage's slew into 5 pF and the driver gate never collapses} 870 -460 0
 T {cascode, twenty M2 units, holds M6 at the bias unit's Vsd} 870 -330 0 0 0.2 0.2 {}
 T {driver, wide and short to stay in weak inversion at code 3 and fast_hot} 870 230 0 0 0.2 0.2 {}
 T {Rz about 3 kohm, puts the zero in the left half plane near 2x unity gain} 690 50 0 0 0.2 0.2 {}
-T {Cc 2.4 pF, unity gain 13.5 MHz at tt and 7.6 MHz at slow_cold, where the bias current falls to 0.4x} 380 140 0 0 0.2 0.2 {}
+T {Cc 2.9 pF for the wider pair, unity gain 13.8 MHz at tt and 7.6 MHz at slow_cold, where the bias current falls to 0.4x} 380 140 0 0 0.2 0.2 {}
