@@ -7,15 +7,29 @@ PYTHON ?= python3
 CELLS := wesel_ls wesel_ladder wesel_bias wesel_buffer wesel_testmux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/seq/wesel_seq.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds build/gds/wesel_core.gds
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists rtl test func signoff crossings mismatch clean
+.PHONY: all netlists rtl layout test func signoff crossings mismatch clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
 
 rtl: $(SEQUENCER)
+
+layout: $(LAYOUTS)
+
+# Magic writes rppd without EXTBlock, which finish_gds.py adds before wesel_core is assembled
+$(LAYOUTS) &: layout/wesel_core.tcl layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wesel_core.tcl > build/gds/magic.log 2>&1 \
+	  && ! grep -q '^Error' build/gds/magic.log \
+	  && test -s build/gds/wesel_bias.gds && test -s build/gds/wesel_buffer.gds \
+	  || { tail -20 build/gds/magic.log; exit 1; }
+	$(PYTHON) layout/finish_gds.py build/gds
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc

@@ -1,0 +1,370 @@
+set out_dir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "build/gds"}]
+file mkdir $out_dir
+
+proc snap {value} {
+    return [expr {round($value * 200) / 200.0}]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    paint $layer
+}
+
+proc place {cell x y {orientation 0}} {
+    box position [snap $x]um [snap $y]um
+    getcell $cell $orientation child 0 0
+}
+
+proc via1 {x y} {
+    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc via2 {x y} {
+    rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
+}
+
+proc hbus {layer y x1 x2 width} {
+    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
+}
+
+proc vbus {layer x y1 y2 width} {
+    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
+}
+
+# tap strip: diffusion and metal1 over the whole strip, contacts 0.07 um inside the diffusion
+array set tap_diffusion {psc psd nsc nsd}
+proc tap {contact x1 y1 x2 y2} {
+    global tap_diffusion
+    rect $tap_diffusion($contact) $x1 $y1 $x2 $y2
+    rect metal1 $x1 $y1 $x2 $y2
+    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
+}
+
+proc ring {contact x1 y1 x2 y2 width} {
+    tap $contact $x1 $y1 $x2 [expr {$y1 + $width}]
+    tap $contact $x1 [expr {$y2 - $width}] $x2 $y2
+    tap $contact $x1 $y1 [expr {$x1 + $width}] $y2
+    tap $contact [expr {$x2 - $width}] $y1 $x2 $y2
+}
+
+proc pin {name layer x1 y1 x2 y2} {
+    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
+    label $name c $layer
+    port make
+}
+
+# gate stub from the contact head of a unit to its bus, up (+1) or down (-1)
+proc gate {x pad_edge bus_y direction} {
+    if {$direction > 0} {
+        vbus metal1 $x $pad_edge [expr {$bus_y + 0.2}] 0.26
+    } else {
+        vbus metal1 $x [expr {$bus_y - 0.2}] $pad_edge 0.26
+    }
+    via1 $x $bus_y
+}
+
+proc new_cell {name} {
+    load $name
+    box values 0 0 0 0
+}
+
+# units: strip is the centre of the source and drain metal from the unit's centre,
+# head is the inner edge of the gate contact head, end is the far end of the strips
+set pair_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 50 l 2 nf 1 m 1 \
+    topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set bias_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4.4 l 2 nf 1 m 1 \
+    topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set mirror_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 12 l 4 nf 1 m 1 \
+    topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set driver_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 50 l 0.5 nf 1 m 1 \
+    topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set zero_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 22 m 1 nx 1 bar 0 guard 0 doports 0]
+set level_resistor [magic::gencell_makecell sg13g2::rppd w 1 l 40 m 1 nx 1 bar 0 guard 0 doports 0]
+set miller_cap [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40 doports 0]
+
+array set strip {pair 1.19 bias 1.19 mirror 2.19 driver 0.44}
+array set half {pair 1.32 bias 1.32 mirror 2.32 driver 0.57}
+array set head {pair 25.045 bias 2.245 mirror 6.045 driver 25.045}
+
+# dummy: drain, source and gate shorted by one metal1 plate that runs on to the ring
+proc dummy {kind x y ring_edge direction} {
+    global half head
+    set from [expr {$y + $direction * ($head($kind) - 0.4)}]
+    if {$direction > 0} {
+        rect metal1 [expr {$x - $half($kind)}] $from [expr {$x + $half($kind)}] $ring_edge
+    } else {
+        rect metal1 [expr {$x - $half($kind)}] $ring_edge [expr {$x + $half($kind)}] $from
+    }
+}
+
+# ---------------------------------------------------------------- wesel_buffer
+new_cell wesel_buffer
+
+# tail and output source row: vb1 units on vdda, with a free slot for the bias unit at x = 70
+set row_y 200.0
+set vdda_y 201.3
+set tail_y 200.0
+set source_y 198.7
+set vb1_y 203.5
+for {set i 0} {$i <= 26} {incr i} {
+    set x [expr {5.0 + 5.0 * $i}]
+    if {$i == 13} continue
+    place $bias_unit $x $row_y
+    if {$i == 0 || $i == 26} {
+        dummy bias $x $row_y 205.5 1
+        continue
+    }
+    via1 [expr {$x - $strip(bias)}] $vdda_y
+    if {$i >= 11 && $i <= 15} {
+        via1 [expr {$x + $strip(bias)}] $tail_y
+    } else {
+        via1 [expr {$x + $strip(bias)}] $source_y
+    }
+    gate $x [expr {$row_y + $head(bias)}] $vb1_y 1
+}
+rect nwell -1.7 193.3 141.7 206.7
+ring nsc -1.1 193.9 141.1 206.1 0.6
+hbus metal2 $vdda_y -1.1 141.1 0.5
+via1 -0.8 $vdda_y
+via1 140.8 $vdda_y
+hbus metal2 $source_y 3.0 137.0 0.5
+hbus metal2 $tail_y 49.0 81.5 0.5
+hbus metal2 $vb1_y 3.0 137.0 0.5
+pin vdda metal2 -1.1 [expr {$vdda_y - 0.25}] 1.5 [expr {$vdda_y + 0.25}]
+pin vb1 metal2 3.0 [expr {$vb1_y - 0.25}] 5.0 [expr {$vb1_y + 0.25}]
+
+# output cascode row in its own well on net source
+set row_y 186.0
+set out_y 184.7
+set cascode_source_y 187.3
+set vb2_y 182.5
+for {set i 0} {$i <= 21} {incr i} {
+    set x [expr {17.5 + 5.0 * $i}]
+    place $bias_unit $x $row_y v
+    if {$i == 0 || $i == 21} {
+        dummy bias $x $row_y 180.6 -1
+        via1 [expr {$x - $strip(bias)}] $cascode_source_y
+        continue
+    }
+    via1 [expr {$x - $strip(bias)}] $cascode_source_y
+    via1 [expr {$x + $strip(bias)}] $out_y
+    gate $x [expr {$row_y - $head(bias)}] $vb2_y -1
+}
+rect nwell 11.9 179.4 128.1 191.2
+ring nsc 12.5 180.0 127.5 190.6 0.6
+hbus metal2 $cascode_source_y 12.5 127.5 0.5
+via1 12.8 $cascode_source_y
+via1 127.2 $cascode_source_y
+hbus metal2 $out_y 15.0 125.0 0.5
+hbus metal2 $vb2_y 15.0 125.0 0.5
+pin vb2 metal2 15.0 [expr {$vb2_y - 0.25}] 17.0 [expr {$vb2_y + 0.25}]
+foreach x {30.0 110.0} {
+    vbus metal3 $x [expr {$cascode_source_y - 0.5}] [expr {$source_y + 0.5}] 1.0
+    via2 $x $cascode_source_y
+    via2 $x $source_y
+}
+
+# input pair: ABBA over BAAB with a dummy at each end, one well on vdda
+set pair_x 57.5
+set rows [list {140.0 1 {D A B B A D}} {84.0 -1 {D B A A B D}}]
+foreach row $rows {
+    lassign $row y direction pattern
+    set orientation [expr {$direction > 0 ? 0 : "v"}]
+    set tail_bus [expr {$y + 12.0}]
+    set mirror_bus $y
+    set stage_bus [expr {$y - 12.0}]
+    set inn_bus [expr {$y + $direction * 27.0}]
+    set inp_bus [expr {$y + $direction * 28.5}]
+    set ring_edge [expr {$y + $direction * 31.0}]
+    for {set i 0} {$i < 6} {incr i} {
+        set x [expr {$pair_x + 5.0 * $i}]
+        set unit [lindex $pattern $i]
+        place $pair_unit $x $y $orientation
+        if {$unit eq "D"} {
+            dummy pair $x $y $ring_edge $direction
+            continue
+        }
+        via1 [expr {$x - $strip(pair)}] $tail_bus
+        set pad [expr {$y + $direction * $head(pair)}]
+        if {$unit eq "A"} {
+            via1 [expr {$x + $strip(pair)}] $mirror_bus
+            gate $x $pad $inn_bus $direction
+        } else {
+            via1 [expr {$x + $strip(pair)}] $stage_bus
+            gate $x $pad $inp_bus $direction
+        }
+    }
+    hbus metal2 $tail_bus 49.0 76.8 0.8
+    hbus metal2 $mirror_bus 63.2 91.0 0.8
+    hbus metal2 $stage_bus 63.2 93.0 0.8
+    hbus metal2 $inn_bus 47.0 77.7 0.6
+    hbus metal2 $inp_bus 45.0 77.7 0.6
+    via2 49.5 $tail_bus
+    via2 90.5 $mirror_bus
+    via2 92.5 $stage_bus
+    via2 47.5 $inn_bus
+    via2 45.5 $inp_bus
+}
+rect nwell 51.4 51.8 89.2 172.2
+ring nsc 52.0 52.4 88.6 171.6 0.6
+vbus metal3 45.5 55.0 169.0 1.0
+vbus metal3 47.5 56.5 167.5 1.0
+vbus metal3 49.5 95.5 200.5 1.0
+via2 49.5 $tail_y
+pin inp metal3 45.0 100.0 46.0 102.0
+pin inn metal3 47.0 100.0 48.0 102.0
+
+# pair well to the vdda rail of the source row
+rect metal1 42.5 171.0 52.6 171.6
+rect via1 42.7 171.0 43.3 171.6
+rect via2 42.7 171.0 43.3 171.6
+vbus metal3 43.0 170.8 201.8 1.0
+via2 43.0 $vdda_y
+
+# NMOS mirror: M4 (A) and M5 (B) interdigitated between dummies, in a substrate ring
+set y 35.0
+set mirror_x 52.5
+set vssa_bus 38.5
+set diode_bus 35.0
+set stage_bus 31.5
+set gate_bus 42.5
+set pattern {D A B B A D}
+for {set i 0} {$i < 6} {incr i} {
+    set x [expr {$mirror_x + 6.4 * $i}]
+    set unit [lindex $pattern $i]
+    place $mirror_unit $x $y
+    if {$unit eq "D"} {
+        dummy mirror $x $y 44.5 1
+        continue
+    }
+    via1 [expr {$x - $strip(mirror)}] $vssa_bus
+    if {$unit eq "A"} {
+        via1 [expr {$x + $strip(mirror)}] $diode_bus
+    } else {
+        via1 [expr {$x + $strip(mirror)}] $stage_bus
+    }
+    gate $x [expr {$y + $head(mirror)}] $gate_bus 1
+}
+ring psc 46.5 25.9 89.1 45.1 0.6
+hbus metal2 $vssa_bus 46.5 82.7 0.8
+via1 46.8 $vssa_bus
+hbus metal2 $diode_bus 42.6 80.6 0.8
+hbus metal2 $stage_bus 65.5 93.0 0.8
+hbus metal2 $gate_bus 42.6 91.0 0.8
+vbus metal3 90.5 42.0 140.5 1.0
+vbus metal3 92.5 6.5 128.5 1.0
+via2 90.5 $gate_bus
+via2 92.5 $stage_bus
+
+# level-shift resistor in the mirror's diode, left of the mirror
+place $level_resistor 40.0 35.0
+rect metal2 39.6 54.85 43.4 55.65
+vbus metal2 43.0 $gate_bus 55.65 0.8
+rect metal2 39.6 14.35 43.4 15.15
+vbus metal2 43.0 14.35 $diode_bus 0.8
+
+# driver: three groups of ten units between substrate tap columns
+set y -20.0
+set stage_bus 7.0
+set out_buses {-5.0 -15.0}
+set vssa_buses {-25.0 -35.0}
+set taps {0.0 29.2 58.4 87.6}
+foreach tap $taps {
+    tap psc [expr {$tap - 0.3}] -46.5 [expr {$tap + 0.3}] 10.0
+    foreach bus $vssa_buses {
+        via1 $tap $bus
+    }
+}
+ring psc -0.3 -47.1 87.9 10.6 0.6
+foreach tap [lrange $taps 0 2] {
+    for {set j 0} {$j < 10} {incr j} {
+        set x [expr {$tap + 2.0 + 2.8 * $j}]
+        place $driver_unit $x $y
+        foreach bus $vssa_buses {
+            via1 [expr {$x - $strip(driver)}] $bus
+        }
+        foreach bus $out_buses {
+            via1 [expr {$x + $strip(driver)}] $bus
+        }
+        gate $x [expr {$y + $head(driver)}] $stage_bus 1
+    }
+}
+foreach bus $vssa_buses {
+    hbus metal2 $bus -0.3 87.9 0.8
+}
+hbus metal2 [lindex $out_buses 0] 2.0 86.4 0.8
+hbus metal2 [lindex $out_buses 1] 2.0 96.0 0.8
+hbus metal2 $stage_bus 1.5 103.6 0.8
+via2 92.5 $stage_bus
+pin vssa metal2 -0.3 [expr {[lindex $vssa_buses 1] - 0.4}] 1.7 [expr {[lindex $vssa_buses 1] + 0.4}]
+
+# mirror ring to the driver ring
+rect metal1 60.0 10.0 62.0 26.5
+
+# output: cascode drains down to the driver drains
+vbus metal3 85.0 -15.5 185.2 1.0
+via2 85.0 $out_y
+foreach bus $out_buses {
+    via2 85.0 $bus
+}
+pin out metal3 84.5 100.0 85.5 102.0
+
+# Rz and Cc beside the driver; the top plate of Cc is stage, the bottom plate zero
+place $zero_resistor 95.0 -26.24
+place $miller_cap 120.0 -20.0
+rect metal2 94.6 -37.88 99.2 -37.08
+rect metal5 97.6 -38.3 100.0 -36.7
+foreach layer {via4 via3 via2} {
+    rect $layer 97.6 -38.3 99.2 -36.7
+}
+rect metal6 101.7 -0.2 103.9 8.1
+rect metal5 101.7 5.9 103.9 8.1
+foreach layer {via5 via4 via3 via2} {
+    rect $layer 102.0 6.2 103.6 7.8
+}
+
+# ---------------------------------------------------------------- wesel_bias
+# drawn in the buffer's coordinates, so that its M1 lands in the free slot of the source row
+new_cell wesel_bias
+
+set x 70.0
+set y 200.0
+place $bias_unit $x $y
+rect metal1 [expr {$x + 0.5}] [expr {$y + 1.8}] [expr {$x + $half(bias)}] [expr {$y + 2.405}]
+gate $x [expr {$y + $head(bias)}] 203.5 1
+rect metal2 69.75 203.25 70.25 212.75
+rect metal1 67.6 [expr {$y - 2.225}] [expr {$x - 1.06}] [expr {$y - 1.8}]
+rect metal1 67.6 [expr {$y - 2.225}] 68.0 205.5
+rect nwell 65.8 193.3 74.2 206.7
+tap nsc 66.4 205.5 73.6 206.1
+rect metal1 66.4 205.5 67.4 207.2
+pin vdda metal1 66.4 206.2 67.4 207.2
+
+set y 213.5
+place $bias_unit $x $y
+rect metal2 68.55 212.25 70.25 212.75
+via1 [expr {$x - $strip(bias)}] 212.5
+rect metal1 [expr {$x + 0.5}] [expr {$y + 1.8}] [expr {$x + $half(bias)}] [expr {$y + 2.405}]
+rect nwell 63.4 209.6 74.0 217.2
+tap nsc 64.0 210.8 64.6 215.6
+rect metal1 64.0 211.3 [expr {$x - 1.06}] 211.8
+pin vb1 metal2 69.75 207.0 70.25 208.0
+
+set y 232.0
+place $mirror_unit $x $y
+via1 [expr {$x + $strip(bias)}] 215.2
+rect metal2 [expr {$x + 0.94}] 214.95 [expr {$x + 1.44}] 226.75
+rect metal2 [expr {$x + 0.94}] 226.25 [expr {$x + 2.44}] 226.75
+via1 [expr {$x + $strip(mirror)}] 226.5
+rect metal1 [expr {$x + 0.5}] [expr {$y + 5.6}] [expr {$x + $half(mirror)}] [expr {$y + 6.205}]
+ring psc 65.1 223.4 74.9 240.6 0.6
+rect metal1 65.1 226.0 [expr {$x - 2.06}] 226.5
+pin vb2 metal2 [expr {$x + 0.94}] 219.0 [expr {$x + 1.44}] 220.0
+rect metal1 63.8 230.0 65.7 231.0
+pin vssa metal1 63.8 230.0 64.8 231.0
+
+foreach cell {wesel_bias wesel_buffer} {
+    load $cell
+    gds write $out_dir/$cell.gds
+}
+quit -noprompt
