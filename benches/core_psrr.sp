@@ -1,0 +1,23 @@
+core_psrr: rejection of VDDA ripple by the drawn core alone, in unity gain at mid-scale
+vdda vdda 0 dc {vdd} ac 1
+vvssa vssa 0 0
+
+* mid-scale level behind one ladder unit, which is the ladder's output resistance
+.param level_value = 0.6
+vlevel level 0 {level_value}
+xladder_r level lad vssa rppd w=3e-6 l=104e-6 b=0
+
+xbias vb1 vb2 vdda vssa wesel_bias
+xbuffer lad out out vb1 vb2 vdda vssa wesel_buffer
+cout out 0 5p
+.include $ROOT/benches/core_guesses.inc
+
+.control
+save v(out)
+ac dec 20 10 100meg
+let rejection_db = -db(v(out))
+meas ac psrr_100k_db find rejection_db at = 100k
+meas ac psrr_1m_db find rejection_db at = 1meg
+meas ac psrr_1k_db find rejection_db at = 1k
+.endc
+.end
