@@ -31,7 +31,7 @@ proc vbus {layer x y1 y2 width} {
     rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
 }
 
-# tap strip: diffusion and metal1 over the whole strip, contacts 0.07 um inside the diffusion
+# tap strip, with contacts 0.07 um inside the diffusion and metal1
 array set tap_diffusion {psc psd nsc nsd}
 proc tap {contact x1 y1 x2 y2} {
     global tap_diffusion
@@ -68,8 +68,7 @@ proc new_cell {name} {
     box values 0 0 0 0
 }
 
-# units: strip is the centre of the source and drain metal from the unit's centre,
-# head is the inner edge of the gate contact head, end is the far end of the strips
+# device units, with no Via1 or Metal2 of their own so that the buses can cross them
 set pair_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 50 l 2 nf 1 m 1 \
     topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
 set bias_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4.4 l 2 nf 1 m 1 \
@@ -82,11 +81,13 @@ set zero_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 22 m 1 nx 1 bar 0 
 set level_resistor [magic::gencell_makecell sg13g2::rppd w 1 l 40 m 1 nx 1 bar 0 guard 0 doports 0]
 set miller_cap [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40 doports 0]
 
+# offsets from a unit's centre, as the generator draws them: the centre of each source and drain
+# strip, the outer edge of those strips, and the inner edge of the gate contact head
 array set strip {pair 1.19 bias 1.19 mirror 2.19 driver 0.44}
 array set half {pair 1.32 bias 1.32 mirror 2.32 driver 0.57}
 array set head {pair 25.045 bias 2.245 mirror 6.045 driver 25.045}
 
-# dummy: drain, source and gate shorted by one metal1 plate that runs on to the ring
+# dummy shorted by one metal1 plate over drain, source and gate, running on to the ring
 proc dummy {kind x y ring_edge direction} {
     global half head
     set from [expr {$y + $direction * ($head($kind) - 0.4)}]
@@ -97,10 +98,10 @@ proc dummy {kind x y ring_edge direction} {
     }
 }
 
-# ---------------------------------------------------------------- wesel_buffer
+# wesel_buffer
 new_cell wesel_buffer
 
-# tail and output source row: vb1 units on vdda, with a free slot for the bias unit at x = 70
+# tail and output-source row, with a free slot at x = 70 for the bias unit
 set row_y 200.0
 set vdda_y 201.3
 set tail_y 200.0
@@ -123,7 +124,13 @@ for {set i 0} {$i <= 26} {incr i} {
     gate $x [expr {$row_y + $head(bias)}] $vb1_y 1
 }
 rect nwell -1.7 193.3 141.7 206.7
-ring nsc -1.1 193.9 141.1 206.1 0.6
+# the top side stops short of the slot, where the bias cell's own tap goes, so that the contact
+# grids of the two cells never overlap in wesel_core
+tap nsc -1.1 193.9 141.1 194.5
+tap nsc -1.1 193.9 -0.5 206.1
+tap nsc 140.5 193.9 141.1 206.1
+tap nsc -1.1 205.5 65.9 206.1
+tap nsc 74.1 205.5 141.1 206.1
 hbus metal2 $vdda_y -1.1 141.1 0.5
 via1 -0.8 $vdda_y
 via1 140.8 $vdda_y
@@ -164,7 +171,7 @@ foreach x {30.0 110.0} {
     via2 $x $source_y
 }
 
-# input pair: ABBA over BAAB with a dummy at each end, one well on vdda
+# input pair, ABBA over BAAB with end dummies, in one well on vdda
 set pair_x 57.5
 set rows [list {140.0 1 {D A B B A D}} {84.0 -1 {D B A A B D}}]
 foreach row $rows {
@@ -221,7 +228,7 @@ rect via2 42.7 171.0 43.3 171.6
 vbus metal3 43.0 170.8 201.8 1.0
 via2 43.0 $vdda_y
 
-# NMOS mirror: M4 (A) and M5 (B) interdigitated between dummies, in a substrate ring
+# NMOS mirror, M4 (A) and M5 (B) between dummies, in a substrate ring
 set y 35.0
 set mirror_x 52.5
 set vssa_bus 38.5
@@ -309,7 +316,7 @@ foreach bus $out_buses {
 }
 pin out metal3 84.5 100.0 85.5 102.0
 
-# Rz and Cc beside the driver; the top plate of Cc is stage, the bottom plate zero
+# Rz and Cc beside the driver, Cc with its top plate on stage
 place $zero_resistor 95.0 -26.24
 place $miller_cap 120.0 -20.0
 rect metal2 94.6 -37.88 99.2 -37.08
@@ -323,8 +330,8 @@ foreach layer {via5 via4 via3 via2} {
     rect $layer 102.0 6.2 103.6 7.8
 }
 
-# ---------------------------------------------------------------- wesel_bias
-# drawn in the buffer's coordinates, so that its M1 lands in the free slot of the source row
+# wesel_bias
+# drawn in the buffer's coordinates, so that M1 lands in the free slot of the source row
 new_cell wesel_bias
 
 set x 70.0
@@ -337,6 +344,7 @@ rect metal1 67.6 [expr {$y - 2.225}] [expr {$x - 1.06}] [expr {$y - 1.8}]
 rect metal1 67.6 [expr {$y - 2.225}] 68.0 205.5
 rect nwell 65.8 193.3 74.2 206.7
 tap nsc 66.4 205.5 73.6 206.1
+rect metal1 65.6 205.5 74.4 206.1
 rect metal1 66.4 205.5 67.4 207.2
 pin vdda metal1 66.4 206.2 67.4 207.2
 
