@@ -216,6 +216,27 @@ netlist gives every unit its drawn junction areas, where the schematic leaves th
 That difference was not traced further. The extracted wiring capacitance is 198 fF on stage,
 228 fF on out and 67 fF on mirror.
 
+The same three benches were also run once outside CI at the crossings of the supply range, with
+``signoff sim signoff/wesel_core.toml psrr stab startup --corner slow_cold --at vdd=3.6`` and
+``--corner fast_hot --at vdd=3.0``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - figure, extracted
+     - slow_cold, VDDA 3.6 V
+     - fast_hot, VDDA 3.0 V
+   * - rejection at 100 kHz (dB)
+     - 49.3
+     - 50.0
+   * - phase margin (deg)
+     - 80.3
+     - 65.9
+   * - start-up from the end of the ramp (us)
+     - 0
+     - 0
+
 The rows pm and startup are the project's own. The core benches drive the cells from a 0.6 V source
 behind one ladder unit (rppd, w = 3 um, l = 104 um) with 5 pF on OUT, and instantiate nothing else
 of the macro. No mismatch was simulated on the core, and the density and antenna rules were not
