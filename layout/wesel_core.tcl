@@ -1,4 +1,4 @@
-set out_dir [expr {[info exists env(GDS_DIR)] ? $env(GDS_DIR) : "build/gds"}]
+set out_dir build/gds
 file mkdir $out_dir
 
 proc snap {value} {
@@ -270,7 +270,7 @@ vbus metal2 43.0 $gate_bus 55.65 0.8
 rect metal2 39.6 14.35 43.4 15.15
 vbus metal2 43.0 14.35 $diode_bus 0.8
 
-# driver: three groups of ten units between substrate tap columns
+# driver, three groups of ten units between substrate tap columns
 set y -20.0
 set stage_bus 7.0
 set out_buses {-5.0 -15.0}
@@ -308,7 +308,7 @@ pin vssa metal2 -0.3 [expr {[lindex $vssa_buses 1] - 0.4}] 1.7 [expr {[lindex $v
 # mirror ring to the driver ring
 rect metal1 60.0 10.0 62.0 26.5
 
-# output: cascode drains down to the driver drains
+# output trunk from the cascode drains to the driver drains
 vbus metal3 85.0 -15.5 185.2 1.0
 via2 85.0 $out_y
 foreach bus $out_buses {
@@ -334,6 +334,7 @@ foreach layer {via5 via4 via3 via2} {
 # drawn in the buffer's coordinates, so that M1 lands in the free slot of the source row
 new_cell wesel_bias
 
+# M1 on vdda in the slot
 set x 70.0
 set y 200.0
 place $bias_unit $x $y
@@ -348,6 +349,7 @@ rect metal1 65.6 205.5 74.4 206.1
 rect metal1 66.4 205.5 67.4 207.2
 pin vdda metal1 66.4 206.2 67.4 207.2
 
+# M2 in its own well on vb1
 set y 213.5
 place $bias_unit $x $y
 rect metal2 68.55 212.25 70.25 212.75
@@ -358,6 +360,7 @@ tap nsc 64.0 210.8 64.6 215.6
 rect metal1 64.0 211.3 [expr {$x - 1.06}] 211.8
 pin vb1 metal2 69.75 207.0 70.25 208.0
 
+# M3 in a substrate ring
 set y 232.0
 place $mirror_unit $x $y
 via1 [expr {$x + $strip(bias)}] 215.2
