@@ -1,21 +1,36 @@
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
-PDK ?= ihp-sg13g2
+# the machine may set PDK for another kit; this project has only one
+PDK := ihp-sg13g2
 export PDK
 
 PYTHON ?= python3
 CELLS := wesel_ls wesel_ladder wesel_bias wesel_buffer wesel_testmux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/seq/wesel_seq.vvp
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
+LAYOUTS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds build/gds/wesel_core.gds
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists rtl test func signoff crossings mismatch rules clean
+.PHONY: all netlists rtl layout test func signoff crossings mismatch rules clean
 
 all: netlists rtl
 
 netlists: $(NETLISTS)
 
 rtl: $(SEQUENCER)
+
+layout: $(LAYOUTS)
+
+# Magic writes rppd without EXTBlock, which finish_gds.py adds before wesel_core is assembled
+$(LAYOUTS) &: layout/wesel_core.tcl layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $(LAYOUTS)
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wesel_core.tcl > build/gds/magic.log 2>&1 \
+	  && ! grep -q '^Error' build/gds/magic.log \
+	  && test -s build/gds/wesel_bias.gds && test -s build/gds/wesel_buffer.gds \
+	  || { tail -20 build/gds/magic.log; exit 1; }
+	$(PYTHON) layout/finish_gds.py build/gds
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -64,7 +79,7 @@ clean:
 	rm -rf build
 
 # the project's own measurements of LU.b and the wide-metal spacing rules on the drawn core
-RULE_GDS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds
+RULE_GDS := $(LAYOUTS)
 rules: $(RULE_GDS)
 	for gds in $(RULE_GDS); do \
 	  $(PYTHON) -m wesel.latchup $$gds && $(PYTHON) -m wesel.metal_spacing $$gds || exit 1; \
