@@ -79,7 +79,7 @@ set driver_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 50 l 0.5 nf 1 m 
     topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
 set zero_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 22 m 1 nx 1 bar 0 guard 0 doports 0]
 set level_resistor [magic::gencell_makecell sg13g2::rppd w 1 l 40 m 1 nx 1 bar 0 guard 0 doports 0]
-set miller_cap [magic::gencell_makecell sg13g2::cap_cmim w 40 l 40 doports 0]
+set miller_cap [magic::gencell_makecell sg13g2::cap_cmim w 44 l 44 doports 0]
 
 # offsets from a unit's centre, as the generator draws them: the centre of each source and drain
 # strip, the outer edge of those strips, and the inner edge of the gate contact head
@@ -173,7 +173,7 @@ foreach x {30.0 110.0} {
 
 # input pair, ABBA over BAAB with end dummies, in one well on vdda
 set pair_x 57.5
-set rows [list {140.0 1 {D A B B A D}} {84.0 -1 {D B A A B D}}]
+set rows [list {140.0 1 {D A B B A A B B A D}} {84.0 -1 {D B A A B B A A B D}}]
 foreach row $rows {
     lassign $row y direction pattern
     set orientation [expr {$direction > 0 ? 0 : "v"}]
@@ -183,7 +183,7 @@ foreach row $rows {
     set inn_bus [expr {$y + $direction * 27.0}]
     set inp_bus [expr {$y + $direction * 28.5}]
     set ring_edge [expr {$y + $direction * 31.0}]
-    for {set i 0} {$i < 6} {incr i} {
+    for {set i 0} {$i < 10} {incr i} {
         set x [expr {$pair_x + 5.0 * $i}]
         set unit [lindex $pattern $i]
         place $pair_unit $x $y $orientation
@@ -201,19 +201,21 @@ foreach row $rows {
             gate $x $pad $inp_bus $direction
         }
     }
-    hbus metal2 $tail_bus 49.0 76.8 0.8
-    hbus metal2 $mirror_bus 63.2 91.0 0.8
-    hbus metal2 $stage_bus 63.2 93.0 0.8
-    hbus metal2 $inn_bus 47.0 77.7 0.6
-    hbus metal2 $inp_bus 45.0 77.7 0.6
+    hbus metal2 $tail_bus 49.0 96.8 0.8
+    hbus metal2 $mirror_bus 63.2 99.2 0.8
+    hbus metal2 $stage_bus 63.2 99.2 0.8
+    hbus metal2 $inn_bus 47.0 97.7 0.6
+    hbus metal2 $inp_bus 45.0 97.7 0.6
     via2 49.5 $tail_bus
     via2 90.5 $mirror_bus
     via2 92.5 $stage_bus
     via2 47.5 $inn_bus
     via2 45.5 $inp_bus
 }
-rect nwell 51.4 51.8 89.2 172.2
-ring nsc 52.0 52.4 88.6 171.6 0.6
+rect nwell 51.4 51.8 109.2 172.2
+ring nsc 52.0 52.4 108.6 171.6 0.6
+# centre tap column on the pair's axis of symmetry, which keeps every P+ within 20 um of a tie (LU.a)
+tap nsc 79.7 52.4 80.3 171.6
 vbus metal3 45.5 55.0 169.0 1.0
 vbus metal3 47.5 56.5 167.5 1.0
 vbus metal3 49.5 95.5 200.5 1.0

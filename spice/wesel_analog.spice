@@ -56,7 +56,7 @@ xcw_en_ladb en_lad_hvb vssa cparasitic c=25f
 
 * analog nets
 xcw_lad lad vssa cparasitic c=20f
-xcw_vb1 vb1 vssa cparasitic c=10f
+* vb1 is wired inside the drawn core, vb2 joins its two cells at this level
 xcw_vb2 vb2 vssa cparasitic c=10f
 xcw_out out vssa cparasitic c=30f
 xcw_atest atest vssa cparasitic c=20f
