@@ -39,9 +39,9 @@ face away from each other, so that each row's gate bus runs along its outer edge
      - 11.9 to 128.1
      - 179.4 to 191.2
    * - input pair
-     - M2 and M3 (4 units each) and 4 dummies in two rows, 5 um pitch, one n-well with an n-tap
-       ring on VDDA
-     - 51.4 to 89.2
+     - M2 and M3 (8 units each) and 4 dummies in two rows of ten, 5 um pitch, one n-well with an
+       n-tap ring and a centre tap column on VDDA
+     - 51.4 to 109.2
      - 51.8 to 172.2
    * - mirror
      - M4 and M5 (2 units each) and 2 dummies, 6.4 um pitch, p-tap ring on VSSA
@@ -60,9 +60,9 @@ face away from each other, so that each row's gate bus runs along its outer edge
      - 93.8 to 96.2
      - -37.9 to -14.6
    * - Cc
-     - C1, 40 um by 40 um MIM
-     - 99.4 to 140.6
-     - -40.6 to 0.6
+     - C1, 44 um by 44 um MIM
+     - 97.4 to 142.6
+     - -42.6 to 2.6
    * - wesel_bias
      - M1 in the source row's slot at (70, 200), M2 in its own n-well on vb1 at (70, 213.5), M3 in a
        p-tap ring at (70, 232)
@@ -70,8 +70,9 @@ face away from each other, so that each row's gate bus runs along its outer edge
      - 193.3 to 240.6
 
 Nets between areas run on Metal3 trunks: inp, inn and tail on the left of the pair, mirror and
-stage on its right, out at x = 85 from the cascode drains down to the driver, and vdda from the
-pair's ring up to the source row. Buses inside an area are Metal2 across the units, with a Via1 on
+stage at x = 90.5 and 92.5, out at x = 85 from the cascode drains down to the driver, and vdda from
+the pair's ring up to the source row. The mirror, stage and out trunks cross the right half of the
+pair on Metal3, where the pair has no Metal3 of its own. Buses inside an area are Metal2 across the units, with a Via1 on
 each unit's source or drain strip that belongs to the bus.
 
 Matching
@@ -84,8 +85,9 @@ Matching
    * - devices
      - arrangement
    * - pair (M2 A, M3 B)
-     - Upper row D A B B A D, lower row D B A A B D, so both devices have their centroid at the
-       middle of the array in x and in y. Every unit has the same orientation in x, and the lower
+     - Upper row D A B B A A B B A D, lower row D B A A B B A A B D, so both devices have their
+       centroid at the middle of the array in x and in y. The centre tap column stands on that
+       axis, between the fifth and sixth unit of each row. Every unit has the same orientation in x, and the lower
        row is mirrored in y. The dummies are shorted to the ring (gate, source and drain on VDDA).
    * - mirror (M4 A, M5 B)
      - D A B B A D in one row, with the dummies shorted to the p-tap ring.
@@ -104,6 +106,9 @@ Matching
        driver gates.
 
 The guard ring of the pair is its n-tap ring on VDDA and that of the mirror a p-tap ring on VSSA.
+With ten units a row the middle of the pair lay 28 um from the ring, and the kit's deck failed LU.a
+(P+ Activ in an n-well within 20 um of an n-tie) there, so a tap column runs down the pair's axis of
+symmetry.
 The driver's p-tap columns keep every point of its N+ Activ within 13 um of a tie, against the 20 um
 of LU.b.
 
@@ -127,13 +132,13 @@ Cell sizes
      - 47.33
      - 546
    * - wesel_buffer
-     - 143.4
+     - 144.3
      - 253.83
-     - 36399
+     - 36628
    * - wesel_core
-     - 143.4
+     - 144.3
      - 287.76
-     -
+     - 41524
 
 Build
 -----
@@ -146,8 +151,9 @@ build/gds/wesel_core.gds from the two files. The GDS files are never committed.
 Runs
 ----
 
-All runs below were made on 2026-12-25 on the layout of this commit. The figures come from the
-extracted netlists (capacitance only) unless the table says schematic.
+All runs below were made on 2026-12-25 on the layout of this commit, with the pair at eight units a
+side and Cc at 2.9 pF. The figures come from the extracted netlists (capacitance only) unless the
+table says schematic.
 
 .. list-table::
    :header-rows: 1
@@ -158,16 +164,13 @@ extracted netlists (capacitance only) unless the table says schematic.
    * - ``make layout``
      - three GDS files, EXTBlock on 2 resistor bodies
    * - ``signoff run signoff/wesel_core.toml -j 3``
-     - SIGNOFF PASS: drc 0 errors and lvs match on both cells, every row met at every corner, the
-       layout fault caught by lvs
-   * - ``python3 -m wesel.latchup build/gds/CELL.gds``
-     - lub_violations = 0 for wesel_bias, wesel_buffer and wesel_core
-   * - ``python3 -m wesel.metal_spacing build/gds/CELL.gds``
-     - wide_space_violations = 0 for the same three files
-   * - the kit's KLayout decks (ihp-sg13g2.drc and sg13g2_maximal.drc, flat, one thread) on
-       wesel_core.gds
-     - 0 violations
-   * - ``signoff sim signoff/wesel_core.toml psrr stab --schematic --corner tt,slow_cold,fast_hot``
+     - SIGNOFF PASS: drc 0 errors and lvs match on both cells, every row met at every corner, both
+       planted faults caught
+   * - ``make rules``
+     - lub_violations = 0 and wide_space_violations = 0 for wesel_bias, wesel_buffer and wesel_core
+   * - ``signoff sim signoff/wesel_core.toml psrr stab startup --corner tt,slow_cold,fast_hot``
+     - the extracted figures in the table below
+   * - the same with ``--schematic``
      - the schematic figures in the table below
 
 .. list-table::
@@ -179,42 +182,35 @@ extracted netlists (capacitance only) unless the table says schematic.
      - slow_cold
      - fast_hot
    * - rejection at 100 kHz (dB), extracted
-     - 49.7
-     - 48.1
-     - 50.5
+     - 44.4
+     - 43.2
+     - 45.3
    * - rejection at 100 kHz (dB), schematic
-     - 49.7
-     - 47.9
-     - 50.6
+     - 44.5
+     - 43.2
+     - 45.4
    * - rejection at 1 MHz (dB), extracted
-     - 29.7
-     - 28.1
-     - 30.8
+     - 24.5
+     - 23.2
+     - 25.4
    * - phase margin, worst of codes 3, 128 and 252 (deg), extracted
-     - 73.4
-     - 73.3
-     - 69.4
-   * - phase margin (deg), schematic
-     - 71.7
+     - 74.0
      - 72.6
-     - 67.5
-   * - unity-gain frequency at code 128 (MHz), extracted
-     - 14.8
-     - 8.1
-     - 19.5
+     - 70.6
+   * - phase margin (deg), schematic
+     - 71.3
+     - 71.1
+     - 67.7
    * - start-up: time from the end of the VDDA ramp (us), extracted
-     - 0
-     - 0
-     - 0
-   * - start-up: time from the start of the VDDA ramp (us), extracted
-     - 7.8
-     - 9.2
-     - 6.6
+     - 0.007
+     - 0.015
+     - 0.007
 
-The phase margin of the extracted core is 1 deg to 2 deg above the schematic's. The extracted
+The phase margin of the extracted core is 2 deg to 3 deg above the schematic's. The extracted
 netlist gives every unit its drawn junction areas, where the schematic leaves them to the model.
-That difference was not traced further. The extracted wiring capacitance is 198 fF on stage,
-228 fF on out and 67 fF on mirror.
+That difference was not traced further. In the netlist that ``signoff extract signoff/wesel_core.toml
+wesel_buffer`` wrote, the wiring adds 221 fF to stage, 229 fF to out, 90 fF to mirror and 104 fF to
+tail.
 
 The same three benches were also run once outside CI at the crossings of the supply range, with
 ``signoff sim signoff/wesel_core.toml psrr stab startup --corner slow_cold --at vdd=3.6`` and
@@ -228,24 +224,29 @@ The same three benches were also run once outside CI at the crossings of the sup
      - slow_cold, VDDA 3.6 V
      - fast_hot, VDDA 3.0 V
    * - rejection at 100 kHz (dB)
-     - 49.3
-     - 50.0
+     - 44.0
+     - 44.8
    * - phase margin (deg)
-     - 80.3
-     - 65.9
+     - 81.9
+     - 65.2
    * - start-up from the end of the ramp (us)
-     - 0
-     - 0
+     - 0.007
+     - 0.007
 
 The rows pm and startup are the project's own. The core benches drive the cells from a 0.6 V source
-behind one ladder unit (rppd, w = 3 um, l = 104 um) with 5 pF on OUT, and instantiate nothing else
-of the macro. No mismatch was simulated on the core, and the density and antenna rules were not
-run.
+behind one ladder-sized rppd (w = 3 um, l = 104 um, about 9 kohm) with 5 pF on OUT, and instantiate
+nothing else of the macro. No mismatch was simulated on the core, and the density and antenna rules
+were not run. vb2 is not joined between the two cells inside the layout. The macro netlist joins it
+and keeps an estimated 10 fF on it.
 
-Layout fault
-------------
+Planted faults
+--------------
 
 tests/faults/pair_well_on_tail.patch ties the pair's ring to the two tail buses and removes its
 link to the VDDA rail, so the n-well of the pair and its dummies sits on tail. Sign-off's fault
 check rebuilds the layout with ``make layout`` and lvs of wesel_buffer fails on the pair's body
 terminals.
+
+tests/faults/rz_left_out.patch leaves Rz out of both the schematic and the layout script, with a
+wire in its place, so LVS still matches and Cc runs straight from the driver's gate to OUT. The
+core's stab then reads 46.8 deg at tt and 43.3 deg at fast_hot, and the row pm fails.
