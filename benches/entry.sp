@@ -17,6 +17,9 @@ vtest test_en_a 0 pwl(0 0 2u 0 2.001u {vddd} 150u {vddd} 150.001u 0)
 vsel sel_lad_a 0 pwl(0 {sel * vddd} 140u {sel * vddd} 140.001u {(1 - sel) * vddd})
 vstrobe strobe_a 0 0
 
+.param code_value = 0 path_value = 0
+.include $ROOT/benches/guesses.inc
+
 .control
 save v(out) v(atest) v(en_buf) v(en_lad) v(vddd)
 tran 10n 160u

@@ -21,7 +21,8 @@ ve_lad e_lad 0 pwl(0 0 2.02u 0 2.025u {vddd})
 * stepping all fail at slow_cold. It is released at time 0 and settles through the isolation
 * resistor (about 130 ns) long before the change
 .ic v(atest)=1.1947 v(pad)=1.1947
-.nodeset v(out)=1.195 v(xdut.xloop.lad)=1.195
+.param code_value = 255 path_value = 1
+.include $ROOT/benches/guesses.inc
 
 .control
 save v(out) v(xdut.xloop.lad) v(xdut.xloop.en_lad_hv) v(vdda)

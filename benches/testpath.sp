@@ -20,6 +20,9 @@ vwrap wrap 0 pulse(0 {vddd} 145u 1n 1n 0.4u 1u 7)
 vstep step 0 pulse(0 {vddd} 168u 1n 1n 0.2u 0.4u 125)
 bstrobe strobe_a 0 v = v(wrap) + v(step)
 
+.param code_value = 0 path_value = 0
+.include $ROOT/benches/guesses.inc
+
 .control
 save v(out) v(atest) v(xdut.xloop.lad) v(pad)
 tran 20n 232u

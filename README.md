@@ -81,12 +81,18 @@ parts not built yet (model, drawn core, sequencer bench and flow, planted faults
 On a machine with the tools below, two commands do all the set-up:
 
 ```
-make func    # builds netlists and the sequencer, runs the whole macro at tt, prints code and V(OUT)
-make test    # installs pytest and runs the tests of the linearity extractor
+make func       # builds netlists and the sequencer, runs the whole macro at tt, prints code and V(OUT)
+make test       # installs pytest and klayout, runs the tests of the linearity extractor and rule scripts
+make layout     # draws the core in Magic, writes build/gds/wesel_bias.gds, wesel_buffer.gds, wesel_core.gds
+make rules      # the project's own LU.b and wide-metal spacing measurements on those three files
+make crossings  # each block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes)
+make mismatch   # lin with 30 mismatch samples a corner on seed 7 (outside CI, about two hours on 2 cores)
 ```
 
-`bash .ci/run` is the continuous-integration job: it runs `make test`, builds everything and runs
-`signoff run signoff/wesel.toml` whole, then prints signoff/pending.
+`bash .ci/run` is the continuous-integration job. It runs `make test`, builds the netlists, the
+sequencer and the layout, runs the rule scripts, runs `signoff run` whole on signoff/wesel.toml
+(the macro) and signoff/wesel_core.toml (the drawn core alone), prints signoff/pending and its own
+running time.
 
 | tool | use |
 |---|---|
@@ -94,8 +100,10 @@ make test    # installs pytest and runs the tests of the linearity extractor
 | xschem | netlists the leaf schematics |
 | ngspice 45 with the kit's OSDI models | every bench |
 | Icarus Verilog | the sequencer inside ngspice through d_cosim |
-| Python 3 with pytest | the linearity extractor and its tests |
-| IHP SG13G2 kit under PDK_ROOT | models, std cells, IO pad cells |
+| Python 3 with pytest and the klayout module | the linearity extractor, the rule scripts, the layout figure, and their tests |
+| Magic | draws the core with the kit's device generators; sign-off extracts with it |
+| Netgen | sign-off's LVS |
+| IHP SG13G2 kit under PDK_ROOT | models, std cells, IO pad cells, Magic technology, KLayout DRC decks |
 
 ## Pins
 
@@ -116,10 +124,12 @@ make test    # installs pytest and runs the tests of the linearity extractor
 With test_en low, dac follows code one clock later. With test_en high, dac holds and every rising
 strobe (after a two-flop synchronizer) adds one, wrapping from 255 to 0. On entry the sequencer
 precharges ATEST from OUT in two steps, 6000 clocks through about 330 kohm and then 300 clocks
-through about 11 kohm, before it closes the buffered path (sel_lad low) or the ladder path (sel_lad
-high). A path change turns both path gates off for one clock, and leaving test mode turns every gate off. At a
-50 MHz clock the buffered path closes 126 us after test_en rises, and the tester then waits 2 us a
-step on the buffered path and 5 us on the ladder path.
+through about 11 kohm, and then always closes the buffered path, whatever sel_lad says. It holds that
+path for 50 clocks, so that ATEST settles through the isolation resistor, and only then follows
+sel_lad, so a high sel_lad reaches the ladder path by an ordinary path change. A path change turns
+both path gates off for one clock, and leaving test mode turns every gate off. At a 50 MHz clock the
+buffered path closes 126 us after test_en rises and the ladder path, when selected, about 1 us
+later. The tester then waits 2 us a step on the buffered path and 5 us on the ladder path.
 
 While the ladder path is selected, the tester's 10 Mohm loads the 9 kohm ladder, so OUT reads about
 0.2 LSB low at full scale until that path is turned off again.
@@ -133,12 +143,15 @@ removed.
 | folder | contents |
 |---|---|
 | xschem/ | leaf schematics and symbols, and the scripts that typed out the regular ones |
+| layout/ | the Magic script that draws the core, the GDS finishing step and the layout figure's script |
 | spice/ | wesel_analog, the hand-written level above the leaves with estimated wire loads |
 | rtl/ | the sequencer |
 | benches/ | ngspice decks, one a figure group, and their shared fixture |
-| wesel/ | the linearity extractor |
-| signoff/ | the sign-off configuration, the locked limits and the pending list |
-| doc/ | the design review table and notes on design failures |
+| wesel/ | the linearity extractor and the two rule scripts (LU.b, wide-metal spacing) |
+| signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
+| crossings/ | the configuration of the passive crossings, outside CI |
+| tests/ | pytest cases, and the planted faults in tests/faults/ |
+| doc/ | the design review, the layout, the crossings, the mismatch record and notes on design failures |
 
 The benches assemble the kit's analog pad without its two dantenna parts (the DCNDiode and the
 small diode of the secondary protection). Their ngspice model stops test-mode transients with a time
