@@ -51,6 +51,9 @@ while code < 256
     meas tran gate_code3 find v(xdut.xloop.xbuffer.stage) at = $&at_time
     meas tran tail_code3 find v(xdut.xloop.xbuffer.tail) at = $&at_time
     let pair_vsd_code3 = tail_code3 - gate_code3
+    * the extracted buffer renumbers its devices, so the saturation voltage is the largest that
+    * the schematic-only pairsat bench printed over the corners and crossings
+    let pair_margin_code3 = pair_vsd_code3 - 0.201
   end
   if code = 127
     let out_127 = value
@@ -97,7 +100,7 @@ let follow_move_mv = (follow_high - follow_low) * 1000
 let switch_high_ohm = (high_rail - high_leg) / (high_leg - high_mid) * {$ac_plot}.r_ladder
 let switch_low_ohm = (low_leg - low_rail) / (low_mid - low_leg) * {$ac_plot}.r_ladder
 print switch_high_ohm switch_low_ohm
-print dnl_127_128 follow_code3_mv follow_code40_mv follow_move_mv pair_vsd_code3 offset_128_mv
+print dnl_127_128 follow_code3_mv follow_code40_mv follow_move_mv pair_vsd_code3 pair_margin_code3 offset_128_mv
 
 .endc
 .end

@@ -3,7 +3,9 @@ Design review
 
 The plan was reviewed before any design work by reading it against the specification and working
 concrete cases through it by hand. Findings R1 to R6 came from the first review. R7 to R10 came from
-a second reading of the plan and the specification, in which nothing was simulated. Every finding
+a second reading of the plan and the specification, in which nothing was simulated. R11 to R13 came
+from a review of the first cut's netlists, benches and runs, and the findings of that review that are
+not in the plan follow in the second table. Every finding
 below held for the plan. The table gives the fix, the run that covers it and what that run showed.
 
 A run named "sim" is ``signoff sim signoff/wesel.toml BENCH --corner C --samples 0`` (no mismatch)
@@ -117,3 +119,102 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
        and 0.014, 0.016 and 0.014 LSB on the ladder path at tt, slow_cold and fast_hot, and lad
        moved by 8.9, 9.7 and 7.3 kohm times the tester current (row limit 4 kohm), close to R at
        each corner.
+   * - R11
+     - serious
+     - After the second precharge step ATEST rests about 1.6 mV below OUT against the tester's
+       10 Mohm. Closing the ladder gate on that residue pulls lad, and OUT with it, most of the way
+       to ATEST, and the buffer's random offset adds to the jump.
+     - The buffered path always follows the precharge and holds for 50 clocks, and the ladder path
+       comes only by an ordinary path change. The precharge gates got their own edge shaping (a
+       capacitor at the tap of the first step's resistor, an rhigh filter on the second step's gate
+       lines). The buffer's random offset is held near 0.7 mV one sigma by a pair of eight units a
+       side.
+     - The new bench ladder_entry starts from the settled buffered path at code 255 and repeats
+       the change alone. Without mismatch it moved OUT by 0.20 to 0.25 LSB at the four crossings
+       (doc/crossings.rst). entry prints the clocks from the buffered enable to the first ladder
+       enable (row entry_ladder_wait), 52 with sel_lad high at tt in sim. lin prints the offset at
+       code 128, and the row offset_spread takes its sigma over lin's samples.
+       {R11_CI}
+   * - R12
+     - serious
+     - The kit draws mismatch in netlist order, so a block deck at lin's seed gives every device a
+       different draw from lin's, and a model without ladder mismatch would still agree with the
+       transistor INL within 0.25 LSB.
+     - Model decks keep lin's netlist and fixture in the same order, and a code-by-code agreement
+       row of the project's own.
+     - Not built. The model stands in signoff/pending.
+   * - R13
+     - serious
+     - lin read the pair's saturation margin through device probes inside wesel_buffer, which fail
+       once the buffer is extracted and its devices renumbered.
+     - lin takes the pair's source-drain voltage from the nodes tail and stage and subtracts the
+       largest saturation voltage that the schematic-only bench pairsat printed (0.201 V over the
+       corners and crossings). Row pair_headroom holds the margin at 0.05 V or more.
+     - {R13_CI}
+
+Review of the first cut
+-----------------------
+
+These findings came from reading the first cut's netlists and benches and from runs outside CI on
+commit 8f89080. The table gives each fix and the run that covers it. A run named "crossings" is
+``make crossings`` (doc/crossings.rst), "mismatch" is ``make mismatch`` (doc/mismatch.rst), and
+"core" is ``signoff run signoff/wesel_core.toml``, each on 2026-12-25.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 30 35
+
+   * - id
+     - finding
+     - fix
+     - run and result
+   * - 1
+     - Phase margin at the crossings: 49.2 deg at ss transistors with bcs passives and 51.5 deg at
+       fast_hot with VDDA 3.0 V, and a unity-gain frequency of 16.4 MHz at tt against "near
+       10 MHz".
+     - The mirror and the bias unit shortened to 12u/4u, so the mirror's pole moves from about
+       11 MHz to about 40 MHz. Tail four bias units, output stage twenty, Rz about 3 kohm. Later
+       the pair at eight units a side with Cc at 2.9 pF (finding 3). Row pm_low_supply of the
+       project's own keeps stab at VDDA 3.0 V at every corner, and row ugf at least 7 MHz.
+     - Schematic stab: 71.8, 71.4 and 68.4 deg at tt, slow_cold and fast_hot, and 63.9 deg at
+       fast_hot with 3.0 V (sim). Crossings: 62.5 deg at worst (ss_bcs_cold). Unity gain at code
+       128 13.8 MHz at tt, 7.6 MHz at slow_cold. Core, extracted: 70.6 deg at worst.
+       {F1_CI}
+   * - 2
+     - Overshoot: the full-scale rise peaked at 1.616 V at slow_cold, above the core domain's
+       1.32 V, because the output stage could not follow the first stage's slew.
+     - The output stage carries more than the current that the first stage's slew needs into 5 pF
+       and Cc. settle prints each edge's overshoot, and row overshoot of the project's own bounds
+       it at 120 mV.
+     - Schematic settle: at most 22.4 mV (fast_hot, sim). Crossings: at most 15.3 mV.
+       {F2_CI}
+   * - 3
+     - R11, and the 0.465 LSB spike on OUT when the first precharge gate closed at slow_cold.
+     - See R11. Each precharge step is measured on its own by entry (pre1_move_lsb,
+       pre2_move_lsb).
+     - entry in sim at tt: 0.026 and 0.030 LSB for the two steps. The buffer's random offset over
+       30 samples: see doc/mismatch.rst.
+       {F3_CI}
+   * - 4
+     - R13.
+     - See R13.
+     - See R13.
+   * - 5
+     - lin's operating point converged only through ngspice's transient fallback.
+     - benches/guesses.inc gives every latch its settled side and the bias, tail, mirror and driver
+       gate their levels for the bench's code and path. Every bench that starts from an
+       operating point includes it.
+     - {F5_CI}
+   * - 6
+     - wesel_bias and wesel_buffer were grids of devices joined by net labels, typed out by a
+       schematic writer.
+     - Both are drawn by hand in xschem with wires, and the writer and its two scripts are
+       deleted.
+     - netgen compared each redrawn netlist with the one before, device for device, and found
+       that the circuits match uniquely (named in the commit that redrew them). The buffer was
+       resized in later commits.
+   * - 7
+     - The plan described eleven level shifters, the design has twelve.
+     - The plan now says twelve, and plan_shifter_count left signoff/pending.
+     - Nothing to run.
+
