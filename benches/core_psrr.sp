@@ -2,7 +2,7 @@ core_psrr: rejection of VDDA ripple by the drawn core alone, in unity gain at mi
 vdda vdda 0 dc {vdd} ac 1
 vvssa vssa 0 0
 
-* mid-scale level behind one ladder unit, which is the ladder's output resistance
+* mid-scale level behind about 9 kohm, the ladder's output resistance
 .param level_value = 0.6
 vlevel level 0 {level_value}
 xladder_r level lad vssa rppd w=3e-6 l=104e-6 b=0

@@ -97,8 +97,11 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
        pass every row.
      - A configuration of kind analog for the drawn core (wesel_bias with wesel_buffer), with DRC,
        LVS and the psrr_100k, pm and startup rows on the extracted netlist.
-     - Not built. The core is not drawn yet, and the item stands in signoff/pending as
-       drawn_core_config.
+     - signoff/wesel_core.toml judges DRC, LVS, psrr_100k and the project's own pm and startup
+       rows on the extracted core alone (doc/layout.rst). Core run: drc 0 errors, lvs match on
+       both cells, psrr_100k 43.2 dB at worst (slow_cold), pm 70.6 deg at worst (fast_hot),
+       SIGNOFF PASS. The planted layout fault (pair well on tail) fails lvs there, and the planted
+       circuit fault (Rz left out) fails pm.
    * - R9
      - serious
      - A DAC whose output falls with the code, or spans half the range, lies on its own endpoint
@@ -134,7 +137,9 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
        (doc/crossings.rst). entry prints the clocks from the buffered enable to the first ladder
        enable (row entry_ladder_wait), 52 with sel_lad high at tt in sim. lin prints the offset at
        code 128, and the row offset_spread takes its sigma over lin's samples.
-       {R11_CI}
+       In the extracted run (``signoff run signoff/wesel.toml`` on commit 4fc68d4, 2026-12-25) ladder_entry with four samples moved OUT by 0.199 to 0.250 LSB at fast_hot and
+       0.248 to 0.273 LSB at slow_cold, with lad jumping by -0.04 to -0.27 LSB, and
+       offset_spread read 0.514 to 0.544 mV.
    * - R12
      - serious
      - The kit draws mismatch in netlist order, so a block deck at lin's seed gives every device a
@@ -150,7 +155,8 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
      - lin takes the pair's source-drain voltage from the nodes tail and stage and subtracts the
        largest saturation voltage that the schematic-only bench pairsat printed (0.201 V over the
        corners and crossings). Row pair_headroom holds the margin at 0.05 V or more.
-     - {R13_CI}
+     - In the extracted run (``signoff run signoff/wesel.toml`` on commit 4fc68d4, 2026-12-25), with both layout keys set, lin printed pair_margin_code3 at every corner and
+       sample, 0.464 V at worst (slow_cold).
 
 Review of the first cut
 -----------------------
@@ -179,7 +185,8 @@ commit 8f89080. The table gives each fix and the run that covers it. A run named
      - Schematic stab: 71.8, 71.4 and 68.4 deg at tt, slow_cold and fast_hot, and 63.9 deg at
        fast_hot with 3.0 V (sim). Crossings: 62.5 deg at worst (ss_bcs_cold). Unity gain at code
        128 13.8 MHz at tt, 7.6 MHz at slow_cold. Core, extracted: 70.6 deg at worst.
-       {F1_CI}
+       Extracted run: 71.2 deg at worst (fast_hot), 65.6 deg at fast_hot with 3.0 V, unity gain
+       15.1 MHz at tt and 8.1 MHz at slow_cold.
    * - 2
      - Overshoot: the full-scale rise peaked at 1.616 V at slow_cold, above the core domain's
        1.32 V, because the output stage could not follow the first stage's slew.
@@ -187,14 +194,16 @@ commit 8f89080. The table gives each fix and the run that covers it. A run named
        and Cc. settle prints each edge's overshoot, and row overshoot of the project's own bounds
        it at 120 mV.
      - Schematic settle: at most 22.4 mV (fast_hot, sim). Crossings: at most 15.3 mV.
-       {F2_CI}
+       Extracted run: at most 17.5 mV (fast_hot).
    * - 3
      - R11, and the 0.465 LSB spike on OUT when the first precharge gate closed at slow_cold.
      - See R11. Each precharge step is measured on its own by entry (pre1_move_lsb,
        pre2_move_lsb).
      - entry in sim at tt: 0.026 and 0.030 LSB for the two steps. The buffer's random offset over
        30 samples: see doc/mismatch.rst.
-       {F3_CI}
+       Extracted run: the two steps moved OUT by at most 0.054 and 0.053 LSB (slow_cold), and the
+       whole entry row by 0.355 LSB at worst (fast_hot), when the ladder path opens at the exit or at a
+       change back to the buffered path.
    * - 4
      - R13.
      - See R13.
@@ -204,7 +213,9 @@ commit 8f89080. The table gives each fix and the run that covers it. A run named
      - benches/guesses.inc gives every latch its settled side and the bias, tail, mirror and driver
        gate their levels for the bench's code and path. Every bench that starts from an
        operating point includes it.
-     - {F5_CI}
+     - In the extracted run (``signoff run signoff/wesel.toml`` on commit 4fc68d4, 2026-12-25) no log of any bench (lin, stab, psrr, noise, idd, settle, func, startup, testpath,
+       entry, ladder_entry) shows gmin stepping, source stepping or a transient operating
+       point.
    * - 6
      - wesel_bias and wesel_buffer were grids of devices joined by net labels, typed out by a
        schematic writer.

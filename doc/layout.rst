@@ -234,7 +234,7 @@ The same three benches were also run once outside CI at the crossings of the sup
      - 0.007
 
 The rows pm and startup are the project's own. The core benches drive the cells from a 0.6 V source
-behind one ladder-sized rppd (w = 3 um, l = 104 um, about 9 kohm) with 5 pF on OUT, and instantiate
+behind an rppd of w = 3 um and l = 104 um (about 9 kohm, the ladder's output resistance) with 5 pF on OUT, and instantiate
 nothing else of the macro. No mismatch was simulated on the core, and the density and antenna rules
 were not run. vb2 is not joined between the two cells inside the layout. The macro netlist joins it
 and keeps an estimated 10 fF on it.

@@ -12,3 +12,9 @@ Fix: benches/guesses.inc gives every latch its settled side for the bench's code
 bias, tail, mirror and driver gate their levels, with the driver gate at 1.1 V at code 0 and 0.7 V
 below code 8. Every bench that starts from an operating point includes it, and the run logs of stab,
 psrr, noise, lin, idd, settle and func at tt, slow_cold and fast_hot hold no gmin or source stepping.
+
+entry, testpath and ladder_entry still started with dynamic gmin stepping once the core was
+extracted (their logs at tt on 2026-12-25). They now include the same guesses, at code 0 with the
+paths off for entry and testpath and at code 255 on the buffered path for ladder_entry. Copies of
+the three decks cut to their operating point converged without any stepping at tt, slow_cold and
+fast_hot.

@@ -31,50 +31,73 @@ whole output-stage current at code 3.
 
 ## Results
 
-Every figure below comes from the transistor schematics with estimated wire loads. Nothing is drawn
-yet, so no figure comes from an extracted layout, and the model is not built. Limits are the
-specification's. Rows not met or not built are listed in signoff/pending.
+The buffer and its bias are drawn (doc/layout.rst), and every macro bench simulates their extracted
+netlists (capacitance only), with the rest of the macro as schematics with estimated wire loads. The
+drawn core also has a sign-off configuration of its own, signoff/wesel_core.toml, which judges DRC,
+LVS and the rejection row on the core alone. The model is not built. Limits are the specification's,
+and rows not met or not built are listed in signoff/pending.
 
-The figures come from `bash .ci/run` on a clean clone of commit 80db023 on 2026-12-25, which ran
-`signoff run signoff/wesel.toml` with 10 fixed-seed mismatch samples a corner for INL and DNL and
-without mismatch for the rest. Each row gives its worst corner.
+The extracted figures come from `signoff run signoff/wesel.toml -j 3` on commit 4fc68d4 on
+2026-12-25, which ended in SIGNOFF OPEN with every failing item on the pending list. The schematic
+figures come from `signoff sim signoff/wesel.toml BENCHES --schematic --corner tt,slow_cold,fast_hot`
+on commit 5ea3c39 the same day. Both ran lin with 10 fixed-seed mismatch samples a corner and
+ladder_entry with 4, and the rest without mismatch. Each cell gives the worst corner. The kit draws
+mismatch in netlist order, so a sample number draws differently on the schematic and on the
+extracted core.
 
-| row | limit | worst | corner | status |
+| row | limit | schematic | extracted | status |
 |---|---|---|---|---|
-| INL, codes 3 to 252, with mismatch | at most 1 LSB | 0.121 LSB | fast_hot | met |
-| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | 0.164 LSB | fast_hot | met |
-| rejection of VDDA ripple at 100 kHz | at least 36 dB | 52.8 dB | fast_hot | met |
-| phase margin into 5 pF | at least 55 deg | 56.3 deg | fast_hot | met |
-| phase margin with the test path and tester load | at least 45 deg | 57.9 deg | fast_hot | met |
-| full-scale settling to 0.5 LSB | at most 1000 ns | 479 ns | slow_cold | met |
-| buffered test path against OUT | at most 0.25 LSB | 0.070 LSB | slow_cold | met |
-| VDDA current | at most 400 uA | 250 uA | tt | met |
-| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 18.3 uVrms | fast_hot | met |
-| rejection at 1 MHz (stretch) | at least 20 dB | 33.0 dB | tt | met |
-| whole macro with its sequencer, at tt | at most 1 LSB | 0.027 LSB | tt | met |
-| whole macro with its sequencer | at most 1 LSB | 0.065 LSB | fast_hot | met |
-| start-up after a 10 us VDDA ramp | at most 10 us | 0 us | every corner | met |
+| INL, codes 3 to 252, with mismatch | at most 1 LSB | 0.235 LSB, slow_cold | 0.122 LSB, fast_hot | met |
+| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | 0.217 LSB, slow_cold | 0.164 LSB, fast_hot | met |
+| rejection of VDDA ripple at 100 kHz | at least 36 dB | 43.2 dB, slow_cold | 43.2 dB, slow_cold | met |
+| phase margin into 5 pF | at least 55 deg | 68.4 deg, fast_hot | 71.2 deg, fast_hot | met |
+| phase margin with the test path and tester load | at least 45 deg | 69.3 deg, fast_hot | 72.1 deg, fast_hot | met |
+| full-scale settling to 0.5 LSB | at most 1000 ns | 751 ns, slow_cold | 714 ns, slow_cold | met |
+| buffered test path against OUT | at most 0.25 LSB | 0.070 LSB, slow_cold | 0.070 LSB, slow_cold | met |
+| VDDA current, at tt | at most 400 uA | 257.5 uA | 257.5 uA | met |
+| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 18.2 uVrms, slow_cold | 18.2 uVrms, slow_cold | met |
+| rejection at 1 MHz (stretch) | at least 20 dB | 23.3 dB, slow_cold | 23.3 dB, slow_cold | met |
+| whole macro with its sequencer, at tt | at most 1 LSB | 0.030 LSB | 0.030 LSB | met |
+| whole macro with its sequencer | at most 1 LSB | 0.063 LSB, fast_hot | 0.063 LSB, fast_hot | met |
+| start-up after a 10 us VDDA ramp | at most 10 us | 0.021 us, slow_cold | 0.015 us, slow_cold | met |
 | model INL against transistor INL | at most 0.25 LSB | | | not built |
 | sequencer bench, reset test, setup and hold slack, routing | zero failures, unknowns and violations, no negative slack | | | not built |
 
 Rows of the project's own:
 
-| row | limit | worst | corner | status |
+| row | limit | schematic | extracted | status |
 |---|---|---|---|---|
-| ladder test path against lad | at most 0.25 LSB | 0.016 LSB | slow_cold | met |
-| lad shift per ampere of tester current on the ladder path | at least 4 kohm | 7.3 kohm | fast_hot | met |
-| OUT movement at test entry, path change and exit | at most 0.5 LSB | 0.465 LSB | slow_cold | met |
-| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | 126.2 us | slow_cold | met |
-| code after VDDA ramps with VDDD at 0 V | 0 | 0 | every corner | met |
-| test gates on after VDDA ramps with VDDD at 0 V | 0 | 0 | every corner | met |
+| overshoot of the full-scale rise and fall | at most 120 mV | 22.4 mV, fast_hot | 17.5 mV, fast_hot | met |
+| unity-gain frequency at codes 128 and 252 | at least 7 MHz | 7.6 MHz, slow_cold | 8.1 MHz, slow_cold | met |
+| phase margin with VDDA at 3.0 V | at least 55 deg | 63.9 deg, fast_hot | 65.6 deg, fast_hot | met |
+| ladder test path against lad | at most 0.25 LSB | 0.016 LSB, slow_cold | 0.016 LSB, slow_cold | met |
+| lad shift per ampere of tester current on the ladder path | at least 4 kohm | 7.3 kohm, fast_hot | 7.3 kohm, fast_hot | met |
+| OUT movement at test entry, path change and exit | at most 0.5 LSB | 0.349 LSB, fast_hot | 0.355 LSB, fast_hot | met |
+| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | 126.2 us, slow_cold | 126.2 us, slow_cold | met |
+| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | 0.248 LSB, slow_cold | 0.273 LSB, slow_cold | met |
+| clocks from the buffered to the ladder enable after entry | at least 50 | 52 | 52 | met |
+| input pair above saturation at code 3 | at least 0.05 V | 0.464 V, slow_cold (1) | 0.464 V, slow_cold | met |
+| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | 0.541 mV, slow_cold | 0.544 mV, slow_cold | met |
+| code after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
+| test gates on after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
 
-Untrimmed offset and gain error are reported, not bound. Without mismatch, lin gave an offset of
--0.07 LSB and a gain error of -0.06 LSB at tt (`signoff sim signoff/wesel.toml lin --corner tt
---samples 0`, 2026-12-25).
+(1) That run printed the pair's source-drain voltage (0.665 V) before lin subtracted pairsat's
+largest saturation voltage of 0.201 V.
 
-The project is signed off only when `signoff run signoff/wesel.toml` ends in SIGNOFF PASS. It now
-ends in SIGNOFF OPEN, which means that every failing item is on the pending list. Those items are the
-parts not built yet (model, drawn core, sequencer bench and flow, planted faults).
+The drawn core alone (`signoff run signoff/wesel_core.toml`, doc/layout.rst) ends in SIGNOFF PASS,
+with zero DRC errors and an LVS match on both cells, rejection at 100 kHz of at least 43.2 dB, phase
+margin of at least 70.6 deg and both planted faults caught. The crossings of the specification's
+ranges are recorded in doc/crossings.rst and thirty mismatch samples a corner in doc/mismatch.rst.
+
+The supply current is bound at tt only. It is 105 uA at slow_cold and 453 uA at fast_hot, where the
+bias current follows the PPN branch. Untrimmed offset and gain error are reported, not bound.
+Without mismatch, lin on the extracted core gave an endpoint offset of 0.017 LSB and a gain error of
+-0.076 LSB at tt (`signoff sim signoff/wesel.toml lin --corner tt --samples 0`, 2026-12-25).
+
+The project is signed off only when `signoff run` ends in SIGNOFF PASS on every configuration in
+signoff/. The macro's configuration now ends in SIGNOFF OPEN, which means that every failing item is
+on the pending list. Those items are the parts not built yet (model, sequencer bench and flow, two
+planted faults, datasheet).
 
 ## Getting started
 
