@@ -2,14 +2,8 @@ core_psrr: rejection of VDDA ripple by the drawn core alone, in unity gain at mi
 vdda vdda 0 dc {vdd} ac 1
 vvssa vssa 0 0
 
-* mid-scale level behind about 9 kohm, the ladder's output resistance
-.param level_value = 0.6
-vlevel level 0 {level_value}
-xladder_r level lad vssa rppd w=3e-6 l=104e-6 b=0
-
-xbias vb1 vb2 vdda vssa wesel_bias
+.include $ROOT/benches/core_fixture.inc
 xbuffer lad out out vb1 vb2 vdda vssa wesel_buffer
-cout out 0 5p
 .include $ROOT/benches/core_guesses.inc
 
 .control

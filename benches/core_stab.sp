@@ -2,13 +2,8 @@ core_stab: unity-gain loop of the drawn core by Tian's probe, at input levels of
 vdda vdda 0 {vdd}
 vvssa vssa 0 0
 
-.param level_value = 0.6
-vlevel level 0 {level_value}
-xladder_r level lad vssa rppd w=3e-6 l=104e-6 b=0
-
-xbias vb1 vb2 vdda vssa wesel_bias
+.include $ROOT/benches/core_fixture.inc
 xbuffer lad fb out vb1 vb2 vdda vssa wesel_buffer
-cout out 0 5p
 
 * probe between the output and the buffer's inverting input
 vprobe out fb dc 0 ac 1

@@ -4,12 +4,8 @@ vramp ramp 0 pwl(0 0 1u 0 11u 1)
 bvdda vdda 0 v = v(supply_level) * v(ramp)
 vvssa vssa 0 0
 
-vlevel level 0 0.6
-xladder_r level lad vssa rppd w=3e-6 l=104e-6 b=0
-
-xbias vb1 vb2 vdda vssa wesel_bias
+.include $ROOT/benches/core_fixture.inc
 xbuffer lad out out vb1 vb2 vdda vssa wesel_buffer
-cout out 0 5p
 
 .control
 save v(out) v(vb1) v(vb2) v(vdda)
