@@ -3,21 +3,10 @@ import math
 import klayout.db as db
 import pytest
 
+from gds_cases import run_main, write_gds
 from wesel.latchup import ACTIV, NSD_BLOCK, NWELL, PSD, PWELL_BLOCK, main
 
 METAL1 = (8, 0)
-
-
-def write_gds(path, shapes, extra_tops=()):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("TOP")
-    for layer, box in shapes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    for name in extra_tops:
-        layout.create_cell(name).shapes(layout.layer(*ACTIV)).insert(db.DBox(0, 0, 1, 1))
-    layout.write(str(path))
-    return path
 
 
 def tie(x, y=0.0):
@@ -29,9 +18,7 @@ def nplus(x, y=0.0, length=1.0):
 
 
 def run(capsys, *args):
-    status = main([str(arg) for arg in args])
-    output = capsys.readouterr()
-    return status, output.out.splitlines(), output.err
+    return run_main(main, capsys, *args)
 
 
 def figure(lines):
@@ -138,7 +125,7 @@ def test_missing_file_is_an_error(tmp_path, capsys):
 
 
 def test_several_top_cells_need_a_name(tmp_path, capsys):
-    path = write_gds(tmp_path / "two.gds", nplus(0) + tie(5), extra_tops=["OTHER"])
+    path = write_gds(tmp_path / "two.gds", nplus(0) + tie(5), extra_tops=["OTHER"], extra_layer=ACTIV)
     status, _, error = run(capsys, path)
     assert status == 2 and "--cell" in error
     status, lines, _ = run(capsys, path, "--cell", "TOP")

@@ -1,19 +1,9 @@
-import klayout.db as db
 import pytest
 
+from gds_cases import run_main, write_gds
 from wesel.metal_spacing import IND, METALS, main
 
 ACTIV = (1, 0)
-
-
-def write_gds(path, shapes):
-    layout = db.Layout()
-    layout.dbu = 0.001
-    top = layout.create_cell("TOP")
-    for layer, box in shapes:
-        top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    layout.write(str(path))
-    return path
 
 
 def beside(metal, width, run, gap, neighbour=0.2, at=0.0):
@@ -26,9 +16,7 @@ def beside(metal, width, run, gap, neighbour=0.2, at=0.0):
 
 
 def run_check(capsys, *args):
-    status = main([str(arg) for arg in args])
-    output = capsys.readouterr()
-    return status, output.out.splitlines(), output.err
+    return run_main(main, capsys, *args)
 
 
 def figure(lines):
