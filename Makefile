@@ -79,8 +79,7 @@ clean:
 	rm -rf build
 
 # the project's own measurements of LU.b and the wide-metal spacing rules on the drawn core
-RULE_GDS := $(LAYOUTS)
-rules: $(RULE_GDS)
-	for gds in $(RULE_GDS); do \
+rules: $(LAYOUTS)
+	for gds in $(LAYOUTS); do \
 	  $(PYTHON) -m wesel.latchup $$gds && $(PYTHON) -m wesel.metal_spacing $$gds || exit 1; \
 	done
