@@ -1,82 +1,153 @@
-v {xschem version=3.4.6 file_version=1.2}
+v {xschem version=3.4.5 file_version=1.2}
 G {}
 K {}
 V {}
 S {}
 E {}
-N 20 -230 20 -260 {lab=vddd}
-N 20 -170 20 -140 {lab=inb}
-N -20 -200 -60 -200 {lab=in}
-N 20 -200 60 -200 {lab=vddd}
-N 20 -30 20 -60 {lab=inb}
-N 20 30 20 60 {lab=vssd}
-N -20 0 -60 0 {lab=in}
-N 20 0 60 0 {lab=vssd}
-N 520 -230 520 -260 {lab=vdda}
-N 520 -170 520 -140 {lab=x}
-N 480 -200 440 -200 {lab=xb}
-N 520 -200 560 -200 {lab=vdda}
-N 920 -230 920 -260 {lab=vdda}
-N 920 -170 920 -140 {lab=xb}
-N 880 -200 840 -200 {lab=x}
-N 920 -200 960 -200 {lab=vdda}
-N 520 -30 520 -60 {lab=x}
-N 520 30 520 60 {lab=vssa}
-N 480 0 440 0 {lab=inb}
-N 520 0 560 0 {lab=vssa}
-N 920 -30 920 -60 {lab=xb}
-N 920 30 920 60 {lab=vssa}
-N 880 0 840 0 {lab=in}
-N 920 0 960 0 {lab=vssa}
-N 1320 -230 1320 -260 {lab=vdda}
-N 1320 -170 1320 -140 {lab=mid}
-N 1280 -200 1240 -200 {lab=x}
-N 1320 -200 1360 -200 {lab=vdda}
-N 1320 -30 1320 -60 {lab=mid}
-N 1320 30 1320 60 {lab=vssa}
-N 1280 0 1240 0 {lab=x}
-N 1320 0 1360 0 {lab=vssa}
-N 1720 -230 1720 -260 {lab=vdda}
-N 1720 -170 1720 -140 {lab=out}
-N 1680 -200 1640 -200 {lab=mid}
-N 1720 -200 1760 -200 {lab=vdda}
-N 1720 -30 1720 -60 {lab=out}
-N 1720 30 1720 60 {lab=vssa}
-N 1680 0 1640 0 {lab=mid}
-N 1720 0 1760 0 {lab=vssa}
-N 2120 -230 2120 -260 {lab=vdda}
-N 2120 -170 2120 -140 {lab=midb}
-N 2080 -200 2040 -200 {lab=xb}
-N 2120 -200 2160 -200 {lab=vdda}
-N 2120 -30 2120 -60 {lab=midb}
-N 2120 30 2120 60 {lab=vssa}
-N 2080 0 2040 0 {lab=xb}
-N 2120 0 2160 0 {lab=vssa}
-N 2520 -230 2520 -260 {lab=vdda}
-N 2520 -170 2520 -140 {lab=outb}
-N 2480 -200 2440 -200 {lab=midb}
-N 2520 -200 2560 -200 {lab=vdda}
-N 2520 -30 2520 -60 {lab=outb}
-N 2520 30 2520 60 {lab=vssa}
-N 2480 0 2440 0 {lab=midb}
-N 2520 0 2560 0 {lab=vssa}
-N 500 220 500 190 {lab=x}
-N 500 280 500 310 {lab=vssa}
-N 900 220 900 190 {lab=xb}
-N 900 280 900 310 {lab=vdda}
-C {devices/ipin.sym} -300 -250 0 0 {name=p0 lab=in}
-C {devices/opin.sym} -300 -210 0 0 {name=p1 lab=out}
-C {devices/opin.sym} -300 -170 0 0 {name=p2 lab=outb}
-C {devices/iopin.sym} -300 -130 0 0 {name=p3 lab=vdda}
-C {devices/iopin.sym} -300 -90 0 0 {name=p4 lab=vddd}
-C {devices/iopin.sym} -300 -50 0 0 {name=p5 lab=vssa}
-C {devices/iopin.sym} -300 -10 0 0 {name=p6 lab=vssd}
-T {typed out by wesel_ls.py beside this file} -300 -420 0 0 0.3 0.3 {}
-T {input inverter} -60 -330 0 0 0.4 0.4 {}
-T {latch} 460 -330 0 0 0.4 0.4 {}
-T {out buffer} 1260 -330 0 0 0.4 0.4 {}
-T {outb buffer} 2060 -330 0 0 0.4 0.4 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 -200 0 0 {name=M1
+N -200 -400 520 -400 {lab=vdda}
+N 520 -400 550 -400 {lab=vdda}
+N 550 -400 700 -400 {lab=vdda}
+N 700 -400 1010 -400 {lab=vdda}
+N 1010 -400 1040 -400 {lab=vdda}
+N 1040 -400 1480 -400 {lab=vdda}
+N 1480 -400 1510 -400 {lab=vdda}
+N 1510 -400 1720 -400 {lab=vdda}
+N 1720 -400 1750 -400 {lab=vdda}
+N 1750 -400 2080 -400 {lab=vdda}
+N 2080 -400 2110 -400 {lab=vdda}
+N 2110 -400 2320 -400 {lab=vdda}
+N 2320 -400 2350 -400 {lab=vdda}
+N -200 -330 120 -330 {lab=vddd}
+N 120 -330 150 -330 {lab=vddd}
+N -200 250 120 250 {lab=vssd}
+N 120 250 150 250 {lab=vssd}
+N -200 300 520 300 {lab=vssa}
+N 520 300 550 300 {lab=vssa}
+N 550 300 860 300 {lab=vssa}
+N 860 300 1040 300 {lab=vssa}
+N 1040 300 1070 300 {lab=vssa}
+N 1070 300 1480 300 {lab=vssa}
+N 1480 300 1510 300 {lab=vssa}
+N 1510 300 1720 300 {lab=vssa}
+N 1720 300 1750 300 {lab=vssa}
+N 1750 300 2080 300 {lab=vssa}
+N 2080 300 2110 300 {lab=vssa}
+N 2110 300 2320 300 {lab=vssa}
+N 2320 300 2350 300 {lab=vssa}
+N 120 -280 120 -330 {lab=vddd}
+N 120 -250 150 -250 {lab=vddd}
+N 150 -250 150 -330 {lab=vddd}
+N 120 80 120 250 {lab=vssd}
+N 120 50 150 50 {lab=vssd}
+N 150 50 150 250 {lab=vssd}
+N -200 -100 60 -100 {lab=in}
+N 80 -250 60 -250 {lab=in}
+N 60 -250 60 -100 {lab=in}
+N 60 -100 60 50 {lab=in}
+N 60 50 80 50 {lab=in}
+N 60 50 60 190 {lab=in}
+N 60 190 980 190 {lab=in}
+N 980 190 980 50 {lab=in}
+N 980 50 1000 50 {lab=in}
+N 120 -220 120 -60 {lab=inb}
+N 120 -60 120 20 {lab=inb}
+N 120 -60 420 -60 {lab=inb}
+N 420 -60 420 50 {lab=inb}
+N 420 50 480 50 {lab=inb}
+N 520 -280 520 -400 {lab=vdda}
+N 520 -250 550 -250 {lab=vdda}
+N 550 -250 550 -400 {lab=vdda}
+N 1040 -280 1040 -400 {lab=vdda}
+N 1040 -250 1010 -250 {lab=vdda}
+N 1010 -250 1010 -400 {lab=vdda}
+N 700 -330 700 -400 {lab=vdda}
+N 520 80 520 300 {lab=vssa}
+N 520 50 550 50 {lab=vssa}
+N 550 50 550 300 {lab=vssa}
+N 1040 80 1040 300 {lab=vssa}
+N 1040 50 1070 50 {lab=vssa}
+N 1070 50 1070 300 {lab=vssa}
+N 860 140 860 300 {lab=vssa}
+N 520 -220 520 -120 {lab=x}
+N 520 -120 520 -20 {lab=x}
+N 520 -20 520 20 {lab=x}
+N 520 -20 860 -20 {lab=x}
+N 860 -20 860 80 {lab=x}
+N 1080 -250 1100 -250 {lab=x}
+N 1100 -250 1100 -120 {lab=x}
+N 1100 -120 520 -120 {lab=x}
+N 1100 -250 1100 -340 {lab=x}
+N 1100 -340 2020 -340 {lab=x}
+N 1040 -220 1040 -190 {lab=xb}
+N 1040 -190 1040 -150 {lab=xb}
+N 1040 -150 1040 -60 {lab=xb}
+N 1040 -60 1040 20 {lab=xb}
+N 700 -270 700 -190 {lab=xb}
+N 700 -190 1040 -190 {lab=xb}
+N 480 -250 460 -250 {lab=xb}
+N 460 -250 460 -150 {lab=xb}
+N 460 -150 1040 -150 {lab=xb}
+N 1040 -60 1420 -60 {lab=xb}
+N 1480 -280 1480 -400 {lab=vdda}
+N 1480 -250 1510 -250 {lab=vdda}
+N 1510 -250 1510 -400 {lab=vdda}
+N 1480 80 1480 300 {lab=vssa}
+N 1480 50 1510 50 {lab=vssa}
+N 1510 50 1510 300 {lab=vssa}
+N 1440 -250 1420 -250 {lab=xb}
+N 1420 -250 1420 -60 {lab=xb}
+N 1420 -60 1420 50 {lab=xb}
+N 1420 50 1440 50 {lab=xb}
+N 1480 -220 1480 -100 {lab=midb}
+N 1480 -100 1480 20 {lab=midb}
+N 1480 -100 1660 -100 {lab=midb}
+N 1720 -280 1720 -400 {lab=vdda}
+N 1720 -250 1750 -250 {lab=vdda}
+N 1750 -250 1750 -400 {lab=vdda}
+N 1720 80 1720 300 {lab=vssa}
+N 1720 50 1750 50 {lab=vssa}
+N 1750 50 1750 300 {lab=vssa}
+N 1680 -250 1660 -250 {lab=midb}
+N 1660 -250 1660 -100 {lab=midb}
+N 1660 -100 1660 50 {lab=midb}
+N 1660 50 1680 50 {lab=midb}
+N 1720 -220 1720 -100 {lab=outb}
+N 1720 -100 1720 20 {lab=outb}
+N 1720 -100 1840 -100 {lab=outb}
+N 2080 -280 2080 -400 {lab=vdda}
+N 2080 -250 2110 -250 {lab=vdda}
+N 2110 -250 2110 -400 {lab=vdda}
+N 2080 80 2080 300 {lab=vssa}
+N 2080 50 2110 50 {lab=vssa}
+N 2110 50 2110 300 {lab=vssa}
+N 2020 -340 2020 -250 {lab=x}
+N 2040 -250 2020 -250 {lab=x}
+N 2020 -250 2020 50 {lab=x}
+N 2020 50 2040 50 {lab=x}
+N 2080 -220 2080 -100 {lab=mid}
+N 2080 -100 2080 20 {lab=mid}
+N 2080 -100 2260 -100 {lab=mid}
+N 2320 -280 2320 -400 {lab=vdda}
+N 2320 -250 2350 -250 {lab=vdda}
+N 2350 -250 2350 -400 {lab=vdda}
+N 2320 80 2320 300 {lab=vssa}
+N 2320 50 2350 50 {lab=vssa}
+N 2350 50 2350 300 {lab=vssa}
+N 2280 -250 2260 -250 {lab=mid}
+N 2260 -250 2260 -100 {lab=mid}
+N 2260 -100 2260 50 {lab=mid}
+N 2260 50 2280 50 {lab=mid}
+N 2320 -220 2320 -100 {lab=out}
+N 2320 -100 2320 20 {lab=out}
+N 2320 -100 2440 -100 {lab=out}
+C {ipin.sym} -200 -100 0 0 {name=p0 lab=in}
+C {opin.sym} 2440 -100 0 0 {name=p1 lab=out}
+C {opin.sym} 1840 -100 0 0 {name=p2 lab=outb}
+C {iopin.sym} -200 -400 0 1 {name=p3 lab=vdda}
+C {iopin.sym} -200 -330 0 1 {name=p4 lab=vddd}
+C {iopin.sym} -200 300 0 1 {name=p5 lab=vssa}
+C {iopin.sym} -200 250 0 1 {name=p6 lab=vssd}
+C {sg13g2_pr/sg13_lv_pmos.sym} 100 -250 0 0 {name=M1
 l=0.13u
 w=1u
 ng=1
@@ -84,13 +155,7 @@ m=1
 model=sg13_lv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -260 1 0 {name=l1 sig_type=std_logic lab=vddd}
-C {devices/lab_pin.sym} 20 -140 3 0 {name=l2 sig_type=std_logic lab=inb}
-C {devices/lab_pin.sym} -60 -200 0 0 {name=l3 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 60 -200 2 0 {name=l4 sig_type=std_logic lab=vddd}
-T {twice M2 for a mid-rail trip
-point} -60 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M2
+C {sg13g2_pr/sg13_lv_nmos.sym} 100 50 0 0 {name=M2
 l=0.13u
 w=0.5u
 ng=1
@@ -98,12 +163,7 @@ m=1
 model=sg13_lv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 20 -60 1 0 {name=l5 sig_type=std_logic lab=inb}
-C {devices/lab_pin.sym} 20 60 3 0 {name=l6 sig_type=std_logic lab=vssd}
-C {devices/lab_pin.sym} -60 0 0 0 {name=l7 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 60 0 2 0 {name=l8 sig_type=std_logic lab=vssd}
-T {drives one pull-down gate only} -60 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 500 -200 0 0 {name=M3
+C {sg13g2_pr/sg13_hv_pmos.sym} 500 -250 0 0 {name=M3
 l=2u
 w=1u
 ng=1
@@ -111,13 +171,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -260 1 0 {name=l9 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 520 -140 3 0 {name=l10 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 440 -200 0 0 {name=l11 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 560 -200 2 0 {name=l12 sig_type=std_logic lab=vdda}
-T {long, so M5 wins by more than
-5x} 440 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 900 -200 0 0 {name=M4
+C {sg13g2_pr/sg13_hv_pmos.sym} 1060 -250 0 1 {name=M4
 l=2u
 w=1.5u
 ng=1
@@ -125,13 +179,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -260 1 0 {name=l13 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 920 -140 3 0 {name=l14 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 840 -200 0 0 {name=l15 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 960 -200 2 0 {name=l16 sig_type=std_logic lab=vdda}
-T {wider than M3 so xb wins at
-power-up, M6 still wins 3.8x} 840 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 500 0 0 0 {name=M5
+C {sg13g2_pr/sg13_hv_nmos.sym} 500 50 0 0 {name=M5
 l=0.45u
 w=12u
 ng=2
@@ -139,13 +187,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 520 -60 1 0 {name=l17 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 520 60 3 0 {name=l18 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 440 0 0 0 {name=l19 sig_type=std_logic lab=inb}
-C {devices/lab_pin.sym} 560 0 2 0 {name=l20 sig_type=std_logic lab=vssa}
-T {wide, only 1.08 V of gate
-drive at ss and -20 C} 440 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 900 0 0 0 {name=M6
+C {sg13g2_pr/sg13_hv_nmos.sym} 1020 50 0 0 {name=M6
 l=0.45u
 w=12u
 ng=2
@@ -153,13 +195,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 920 -60 1 0 {name=l21 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 920 60 3 0 {name=l22 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 840 0 0 0 {name=l23 sig_type=std_logic lab=in}
-C {devices/lab_pin.sym} 960 0 2 0 {name=l24 sig_type=std_logic lab=vssa}
-T {wide, only 1.08 V of gate
-drive at ss and -20 C} 840 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1300 -200 0 0 {name=M7
+C {sg13g2_pr/sg13_hv_pmos.sym} 2060 -250 0 0 {name=M7
 l=0.45u
 w=4u
 ng=1
@@ -167,12 +203,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -260 1 0 {name=l25 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1320 -140 3 0 {name=l26 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1240 -200 0 0 {name=l27 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1360 -200 2 0 {name=l28 sig_type=std_logic lab=vdda}
-T {strong, so out falls first} 1240 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1300 0 0 0 {name=M8
+C {sg13g2_pr/sg13_hv_nmos.sym} 2060 50 0 0 {name=M8
 l=1u
 w=1u
 ng=1
@@ -180,13 +211,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1320 -60 1 0 {name=l29 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1320 60 3 0 {name=l30 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1240 0 0 0 {name=l31 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1360 0 2 0 {name=l32 sig_type=std_logic lab=vssa}
-T {weak, delays out rising for
-break-before-make} 1240 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -200 0 0 {name=M9
+C {sg13g2_pr/sg13_hv_pmos.sym} 2300 -250 0 0 {name=M9
 l=0.45u
 w=10u
 ng=2
@@ -194,13 +219,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -260 1 0 {name=l33 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 1720 -140 3 0 {name=l34 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1640 -200 0 0 {name=l35 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1760 -200 2 0 {name=l36 sig_type=std_logic lab=vdda}
-T {half of the nmos, rises into 1
-pF well inside 20 ns} 1640 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 1700 0 0 0 {name=M10
+C {sg13g2_pr/sg13_hv_nmos.sym} 2300 50 0 0 {name=M10
 l=0.45u
 w=20u
 ng=4
@@ -208,13 +227,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 1720 -60 1 0 {name=l37 sig_type=std_logic lab=out}
-C {devices/lab_pin.sym} 1720 60 3 0 {name=l38 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 1640 0 0 0 {name=l39 sig_type=std_logic lab=mid}
-C {devices/lab_pin.sym} 1760 0 2 0 {name=l40 sig_type=std_logic lab=vssa}
-T {pulls 1 pF below 0.5 V ahead
-of the other rail} 1640 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2100 -200 0 0 {name=M11
+C {sg13g2_pr/sg13_hv_pmos.sym} 1460 -250 0 0 {name=M11
 l=0.45u
 w=4u
 ng=1
@@ -222,12 +235,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -260 1 0 {name=l41 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2120 -140 3 0 {name=l42 sig_type=std_logic lab=midb}
-C {devices/lab_pin.sym} 2040 -200 0 0 {name=l43 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 2160 -200 2 0 {name=l44 sig_type=std_logic lab=vdda}
-T {strong, so outb falls first} 2040 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2100 0 0 0 {name=M12
+C {sg13g2_pr/sg13_hv_nmos.sym} 1460 50 0 0 {name=M12
 l=1u
 w=1u
 ng=1
@@ -235,13 +243,7 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2120 -60 1 0 {name=l45 sig_type=std_logic lab=midb}
-C {devices/lab_pin.sym} 2120 60 3 0 {name=l46 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2040 0 0 0 {name=l47 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 2160 0 2 0 {name=l48 sig_type=std_logic lab=vssa}
-T {weak, delays outb rising for
-break-before-make} 2040 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_pmos.sym} 2500 -200 0 0 {name=M13
+C {sg13g2_pr/sg13_hv_pmos.sym} 1700 -250 0 0 {name=M13
 l=0.45u
 w=10u
 ng=2
@@ -249,13 +251,7 @@ m=1
 model=sg13_hv_pmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -260 1 0 {name=l49 sig_type=std_logic lab=vdda}
-C {devices/lab_pin.sym} 2520 -140 3 0 {name=l50 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2440 -200 0 0 {name=l51 sig_type=std_logic lab=midb}
-C {devices/lab_pin.sym} 2560 -200 2 0 {name=l52 sig_type=std_logic lab=vdda}
-T {half of the nmos, rises into 1
-pF well inside 20 ns} 2440 -120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_hv_nmos.sym} 2500 0 0 0 {name=M14
+C {sg13g2_pr/sg13_hv_nmos.sym} 1700 50 0 0 {name=M14
 l=0.45u
 w=20u
 ng=4
@@ -263,28 +259,58 @@ m=1
 model=sg13_hv_nmos
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2520 -60 1 0 {name=l53 sig_type=std_logic lab=outb}
-C {devices/lab_pin.sym} 2520 60 3 0 {name=l54 sig_type=std_logic lab=vssa}
-C {devices/lab_pin.sym} 2440 0 0 0 {name=l55 sig_type=std_logic lab=midb}
-C {devices/lab_pin.sym} 2560 0 2 0 {name=l56 sig_type=std_logic lab=vssa}
-T {pulls 1 pF below 0.5 V ahead
-of the other rail} 2440 80 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 500 250 0 0 {name=C1
+C {sg13g2_pr/cap_cmim.sym} 860 110 0 0 {name=C1
 model=cap_cmim
 w=4.5u
 l=4.5u
 m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 500 190 1 0 {name=l57 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 500 310 3 0 {name=l58 sig_type=std_logic lab=vssa}
-T {holds x low while vdda ramps} 440 330 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 900 250 0 0 {name=C2
+spiceprefix=X
+}
+C {sg13g2_pr/cap_cmim.sym} 700 -300 2 0 {name=C2
 model=cap_cmim
 w=4.5u
 l=4.5u
 m=1
-spiceprefix=X}
-C {devices/lab_pin.sym} 900 190 1 0 {name=l59 sig_type=std_logic lab=xb}
-C {devices/lab_pin.sym} 900 310 3 0 {name=l60 sig_type=std_logic lab=vdda}
-T {lifts xb with vdda, so out
-starts low} 840 330 0 0 0.2 0.2 {}
+spiceprefix=X
+}
+C {lab_wire.sym} 280 -60 0 0 {name=l1 lab=inb}
+C {lab_wire.sym} 620 -20 0 0 {name=l2 lab=x}
+C {lab_wire.sym} 1240 -60 0 0 {name=l3 lab=xb}
+C {lab_wire.sym} 1580 -100 0 0 {name=l4 lab=midb}
+C {lab_wire.sym} 2180 -100 0 0 {name=l5 lab=mid}
+T {twice M2 for a
+mid-rail trip point} 130 -205 0 0 0.2 0.2 {}
+T {drives one pull-down
+gate only} 160 90 0 0 0.2 0.2 {}
+T {long, so M5 wins
+by more than 5x} 440 -290 0 1 0.2 0.2 {}
+T {wider than M3, so xb wins at power-up
+and M6 still wins by 3.8x} 1120 -290 0 0 0.2 0.2 {}
+T {wide, with only 1.08 V of
+gate drive at ss and -20 C} 460 90 0 1 0.2 0.2 {}
+T {wide, with only 1.08 V of
+gate drive at ss and -20 C} 1080 90 0 0 0.2 0.2 {}
+T {holds x low
+while vdda ramps} 870 210 0 0 0.2 0.2 {}
+T {lifts xb with vdda,
+so out starts low} 710 -390 0 0 0.2 0.2 {}
+T {strong, so outb
+falls first} 1490 -205 0 0 0.2 0.2 {}
+T {weak, delays outb rising
+for break-before-make} 1520 90 0 0 0.2 0.2 {}
+T {half the nmos width, rises
+into 1 pF well inside 20 ns} 1730 -205 0 0 0.2 0.2 {}
+T {pulls 1 pF below 0.5 V
+ahead of the other rail} 1760 90 0 0 0.2 0.2 {}
+T {strong, so out
+falls first} 2090 -205 0 0 0.2 0.2 {}
+T {weak, delays out rising
+for break-before-make} 2120 90 0 0 0.2 0.2 {}
+T {half the nmos width, rises
+into 1 pF well inside 20 ns} 2330 -205 0 0 0.2 0.2 {}
+T {pulls 1 pF below 0.5 V
+ahead of the other rail} 2360 90 0 0 0.2 0.2 {}
+T {input inverter} 20 330 0 0 0.3 0.3 {}
+T {latch} 480 330 0 0 0.3 0.3 {}
+T {outb buffer} 1420 330 0 0 0.3 0.3 {}
+T {out buffer} 2020 330 0 0 0.3 0.3 {}
