@@ -12,7 +12,7 @@ MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds build/gds/wesel_core.gds
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
-.PHONY: all netlists rtl layout test func signoff crossings mismatch rules clean
+.PHONY: all netlists rtl layout test func signoff crossings mismatch yield rules clean
 
 all: netlists rtl
 
@@ -74,6 +74,12 @@ crossings: all
 # thirty mismatch samples a corner on a seed that CI does not use
 mismatch: all
 	signoff sim signoff/wesel.toml lin --samples 30 --seed 7 -j $(JOBS) --out build/mismatch
+
+# linearity yield over a thousand drawn ladders a corner, from the unit spread of the model bench's
+# four samples a corner
+yield: all layout
+	signoff sim signoff/wesel.toml model --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/yield
+	$(PYTHON) -m wesel.ladder_yield build/yield/spec/model --draws 1000 --seed 1 | tee build/yield/yield.md
 
 clean:
 	rm -rf build

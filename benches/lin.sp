@@ -33,6 +33,9 @@ ac lin 1 1 1
 let r_ladder = mag(v(xdut.xloop.lad))
 let r_ladder_kohm = r_ladder / 1000
 print r_ladder_kohm
+* one named unit's drawn resistance, which the model bench prints from its own deck as well
+let unit_r7a_ohm = @n.xdut.xloop.xladder.xr7a.nr1[r0]
+print unit_r7a_ohm
 set ac_plot = $curplot
 
 save v(out) v(xdut.xloop.lad) v(xdut.xloop.xbuffer.stage) v(xdut.xloop.xbuffer.tail) v(vrefh) v(vrefl)

@@ -68,13 +68,17 @@ def endpoint_error(records, vref, first=FIRST_CODE, last=LAST_CODE):
     return max(abs(volts - start - (code - first) * lsb) / lsb for code, volts in records.items())
 
 
-def linearity(records, vref, first=FIRST_CODE, last=LAST_CODE):
+def inl_by_code(records, vref, first=FIRST_CODE, last=LAST_CODE):
     missing = [code for code in range(first, last + 1) if code not in records]
     if missing:
         raise RecordError(f"codes missing: {missing[:8]}")
     start, lsb = endpoint_line(records, vref, first, last)
+    return {code: (records[code] - start - (code - first) * lsb) / lsb for code in range(first, last + 1)}
 
-    inl = {code: (records[code] - start - (code - first) * lsb) / lsb for code in range(first, last + 1)}
+
+def linearity(records, vref, first=FIRST_CODE, last=LAST_CODE):
+    inl = inl_by_code(records, vref, first, last)
+    start, lsb = endpoint_line(records, vref, first, last)
     dnl = {code: (records[code + 1] - records[code]) / lsb - 1 for code in range(first, last)}
     worst_inl = max(inl, key=lambda code: abs(inl[code]))
     worst_dnl = max(dnl, key=lambda code: abs(dnl[code]))

@@ -1,0 +1,148 @@
+"""Error and noise model of the macro: the R-2R ladder by nodal analysis, then the buffer."""
+
+import math
+from dataclasses import dataclass
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+from wesel.linearity import CODES, FIRST_CODE, LAST_CODE, inl_by_code, linearity
+
+BITS = 8
+BOLTZMANN = 1.380649e-23
+
+
+@dataclass
+class Ladder:
+    """Resistances in ohm. Index k of a leg list is bit k, and index 8 is the terminating leg."""
+
+    upper: list
+    lower: list
+    arms: list
+    switch_high: list
+    switch_low: list
+    vref: float = 1.2
+    source_high: float = 2.0
+    source_low: float = 2.0
+
+    def units(self):
+        return np.array(list(self.upper) + list(self.lower) + list(self.arms))
+
+    def scaled_mismatch(self, factor):
+        """The same ladder with every unit's departure from the mean unit scaled by factor."""
+        mean = self.units().mean()
+
+        def scale(values):
+            return [mean + factor * (value - mean) for value in values]
+
+        return Ladder(scale(self.upper), scale(self.lower), scale(self.arms), list(self.switch_high),
+                      list(self.switch_low), self.vref, self.source_high, self.source_low)
+
+
+@dataclass
+class Buffer:
+    """Measured DC transfer, V(OUT) - V(lad) against V(lad), in volts."""
+
+    inputs: np.ndarray
+    errors: np.ndarray
+
+    def output(self, v_lad):
+        inputs, index = np.unique(self.inputs, return_index=True)
+        if len(inputs) < 2:
+            return v_lad + self.errors[index[0]]
+        error = PchipInterpolator(inputs, self.errors[index], extrapolate=True)
+        return v_lad + error(v_lad)
+
+
+@dataclass
+class Prediction:
+    out: np.ndarray
+    lad: np.ndarray
+    inl_lsb: float
+    dnl_lsb: float
+    offset_lsb: float
+    gain_error_lsb: float
+    inl: dict
+    noise_uvrms: float = math.nan
+
+
+# node numbering: n0 to n7 (n7 is lad), then VREFH and VREFL
+HIGH = BITS
+LOW = BITS + 1
+NODES = BITS + 2
+
+
+def nodal_matrix(ladder, code):
+    """Conductance matrix and source vector of the ladder at one code."""
+    conductance = np.zeros((NODES, NODES))
+    current = np.zeros(NODES)
+
+    def join(a, b, resistance):
+        g = 1.0 / resistance
+        conductance[a, a] += g
+        conductance[b, b] += g
+        conductance[a, b] -= g
+        conductance[b, a] -= g
+
+    # bit legs, two units and the closed switch
+    for bit in range(BITS):
+        if code >> bit & 1:
+            join(bit, HIGH, ladder.upper[bit] + ladder.lower[bit] + ladder.switch_high[bit])
+        else:
+            join(bit, LOW, ladder.upper[bit] + ladder.lower[bit] + ladder.switch_low[bit])
+
+    # terminating leg and arms
+    join(0, LOW, ladder.upper[BITS] + ladder.lower[BITS] + ladder.switch_low[BITS])
+    for arm in range(BITS - 1):
+        join(arm + 1, arm, ladder.arms[arm])
+
+    # reference source and the ground return
+    conductance[HIGH, HIGH] += 1.0 / ladder.source_high
+    current[HIGH] += ladder.vref / ladder.source_high
+    conductance[LOW, LOW] += 1.0 / ladder.source_low
+    return conductance, current
+
+
+def ladder_output(ladder, codes=range(CODES)):
+    """V(lad) at each code."""
+    outputs = []
+    for code in codes:
+        conductance, current = nodal_matrix(ladder, code)
+        outputs.append(np.linalg.solve(conductance, current)[BITS - 1])
+    return np.array(outputs)
+
+
+def output_resistance(ladder, code):
+    """Resistance seen into lad, from a unit current with the reference held."""
+    conductance, _ = nodal_matrix(ladder, code)
+    probe = np.zeros(NODES)
+    probe[BITS - 1] = 1.0
+    return np.linalg.solve(conductance, probe)[BITS - 1]
+
+
+def thermal_noise_vrms(resistance, temperature_c, low_hz, high_hz):
+    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance * (high_hz - low_hz))
+
+
+def predict(ladder, buffer=None, vref=None):
+    """OUT at every code, with the endpoint-fit figures over codes 3 to 252."""
+    lad = ladder_output(ladder)
+    out = buffer.output(lad) if buffer is not None else lad
+    records = dict(enumerate(out))
+    reference = ladder.vref if vref is None else vref
+    result = linearity(records, reference)
+    return Prediction(out=out, lad=lad, inl_lsb=result.inl_lsb, dnl_lsb=result.dnl_lsb,
+                      offset_lsb=result.offset_lsb, gain_error_lsb=result.gain_error_lsb,
+                      inl=inl_by_code(records, reference))
+
+
+def code_by_code_error(model_inl, transistor_inl, first=FIRST_CODE, last=LAST_CODE):
+    """Largest difference between two INL curves over the fitted codes, in LSB."""
+    return max(abs(model_inl[code] - transistor_inl[code]) for code in range(first, last + 1))
+
+
+def from_record(data):
+    """Ladder, buffer and transistor transfer from a model bench's model.json."""
+    ladder = Ladder(**data["ladder"])
+    buffer = Buffer(inputs=np.array(data["buffer"]["inputs"]), errors=np.array(data["buffer"]["errors"]))
+    return ladder, buffer, dict(enumerate(data["transistor_out"]))
