@@ -20,6 +20,7 @@ ve_lad e_lad 0 0
 alter vdda ac = 1
 ac dec 20 10 100meg
 let rejection_db = -db(v(out))
+wrdata psrr.dat rejection_db
 meas ac psrr_100k_db find rejection_db at = 100k
 meas ac psrr_1m_db find rejection_db at = 1meg
 meas ac psrr_1k_db find rejection_db at = 1k

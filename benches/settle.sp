@@ -26,6 +26,7 @@ ve_lad e_lad 0 0
 .control
 save v(out) v(xdut.xloop.d7)
 tran 5n 12u
+wrdata settle.dat v(out)
 let half_lsb = 1.2 / 512
 
 * each edge is timed from the code change, split into a delay before OUT moves by one LSB

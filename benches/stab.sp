@@ -54,6 +54,11 @@ foreach path 0 1
     meas ac phase_deg find loop_deg when loop_db = 0 fall = 1
     meas ac gain_1k_db find loop_db at = 1k
     let margin = 180 + phase_deg
+    if $path = 0
+      if $code = 128
+        wrdata loop_128.dat loop_db loop_deg
+      end
+    end
     let ugf_mhz = ugf_hz / 1e6
     echo "path $path code $code: unity gain $&ugf_mhz MHz, margin $&margin deg, loop gain $&gain_1k_db dB at 1 kHz"
     if $path = 0

@@ -1,0 +1,109 @@
+# draws the datasheet's curves into doc/ from a run's bench folders:
+#   python3 doc/plots.py build/signoff/wesel/spec
+import json
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+from wesel.linearity import CODES, FIRST_CODE, LAST_CODE, inl_by_code  # noqa: E402
+from wesel.model import from_record, predict  # noqa: E402
+
+CORNERS = ("tt", "slow_cold", "fast_hot")
+DOC = Path(__file__).resolve().parent
+SIZE = (6.4, 3.6)
+
+
+def table(path):
+    rows = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    return np.array([[float(field) for field in row] for row in rows if row[0][0] in "0123456789-+."])
+
+
+def dnl_by_code(out):
+    lsb = (out[LAST_CODE] - out[FIRST_CODE]) / (LAST_CODE - FIRST_CODE)
+    return np.diff(out[FIRST_CODE:LAST_CODE + 1]) / lsb - 1
+
+
+def linearity(spec):
+    record = spec / "model" / "tt_sample_1" / "model.json"
+    ladder, buffer, transistor = from_record(json.loads(record.read_text()))
+    model = predict(ladder, buffer)
+    out = np.array([transistor[code] for code in range(CODES)])
+    codes = np.arange(FIRST_CODE, LAST_CODE + 1)
+    transistor_inl = inl_by_code(transistor, ladder.vref)
+
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    upper.plot(codes, [transistor_inl[code] for code in codes], label="transistors")
+    upper.plot(codes, [model.inl[code] for code in codes], "--", label="model")
+    upper.set_ylabel("INL (LSB)")
+    upper.legend(loc="upper right")
+    lower.plot(codes[:-1], dnl_by_code(out), label="transistors")
+    lower.plot(codes[:-1], dnl_by_code(model.out), "--", label="model")
+    lower.set_ylabel("DNL (LSB)")
+    lower.set_xlabel("code")
+    for axis in (upper, lower):
+        axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(DOC / "wesel_linearity.png", dpi=90)
+
+
+def settling(spec):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = table(spec / "settle" / corner / "settle.dat")
+        axis.plot(data[:, 0] * 1e6, data[:, 1], label=corner)
+    axis.set_xlabel("time (us), code 0 to 255 at 2 us and back at 7 us")
+    axis.set_ylabel("V(OUT) (V)")
+    axis.grid(alpha=0.3)
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(DOC / "wesel_settling.png", dpi=90)
+
+
+def loop_gain(spec):
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    for corner in CORNERS:
+        data = table(spec / "stab" / corner / "loop_128.dat")
+        gain.semilogx(data[:, 0], data[:, 1], label=corner)
+        phase.semilogx(data[:, 0], data[:, -1], label=corner)
+    gain.set_ylabel("loop gain (dB)")
+    phase.set_ylabel("loop phase (deg)")
+    phase.set_xlabel("frequency (Hz), code 128, 5 pF")
+    gain.legend()
+    for axis in (gain, phase):
+        axis.grid(alpha=0.3, which="both")
+    figure.tight_layout()
+    figure.savefig(DOC / "wesel_loop_gain.png", dpi=90)
+
+
+def rejection(spec):
+    figure, axis = plt.subplots(figsize=SIZE)
+    for corner in CORNERS:
+        data = table(spec / "psrr" / corner / "psrr.dat")
+        axis.semilogx(data[:, 0], data[:, -1], label=corner)
+    axis.axhline(36, color="grey", linestyle=":")
+    axis.set_xlabel("frequency (Hz), code 128")
+    axis.set_ylabel("rejection of VDDA (dB)")
+    axis.grid(alpha=0.3, which="both")
+    axis.legend()
+    figure.tight_layout()
+    figure.savefig(DOC / "wesel_rejection.png", dpi=90)
+
+
+def main():
+    if len(sys.argv) != 2:
+        print("usage: python3 doc/plots.py SPEC_FOLDER", file=sys.stderr)
+        return 2
+    spec = Path(sys.argv[1])
+    for plot in (linearity, settling, loop_gain, rejection):
+        plot(spec)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
