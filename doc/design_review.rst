@@ -33,7 +33,13 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
      - lin sim prints the 127 to 128 DNL and both switch resistances. In sim the mid-scale DNL and the VREFH and VREFL switches
        were -0.027 LSB, 5.7 and 5.8 ohm at tt, -0.026 LSB, 6.8 and 5.5 ohm at slow_cold, -0.032 LSB,
        5.9 and 6.6 ohm at fast_hot, and -0.040 LSB, 8.5 and 7.4 ohm at fast_hot with VDDA 3.0 V.
-       The model test against (256/3) r/2R waits for the model, which is on the pending list.
+       The model's test (tests/test_model.py) checks the nodal solve against (256/3) r/2R within
+       5% at 10 and 40 ohm. In the datasheet run (``signoff run signoff/wesel.toml`` on commit
+       88c7322, 2026-12-25) the ladder bench, without mismatch, gave switches of at most 6.8 ohm
+       (VREFH, slow_cold) and 6.6 ohm (VREFL, fast_hot) and a ladder DNL of 0.027, 0.026 and
+       0.032 LSB (rows switch_high, switch_low and ladder_dnl of the project's own). The ladder's
+       INL without mismatch, 0.030, 0.030 and 0.032 LSB, is just above the plan's 0.03 LSB at tt and
+       fast_hot.
    * - R2
      - critical
      - At code 3 the driver leaves saturation and its gate must rise. A strong-inversion driver
@@ -43,7 +49,9 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
        above saturation at code 3. In sim at tt, slow_cold, fast_hot and fast_hot with VDDA
        3.0 V, V(OUT) - V(lad) moved by 0.10, 0.05, 0.36 and 0.19 mV from code 3 to code 40, the
        driver gate sat at 0.66, 0.71, 0.59 and 0.54 V, and the pair kept 0.65, 0.61, 0.68 and
-       0.58 V above saturation. INL without mismatch was 0.032, 0.031, 0.077 and 0.047 LSB. model_inl waits for the model.
+       0.58 V above saturation. INL without mismatch was 0.032, 0.031, 0.077 and 0.047 LSB. In
+       the datasheet run the model's INL agreed with the transistor INL of the same sample within
+       0.0006 LSB at every corner (model_inl, 4 samples).
    * - R3
      - serious
      - At slow_cold the bias current falls to a quarter or half of typical, so slew, linear settling
@@ -147,7 +155,14 @@ whole ``signoff run signoff/wesel.toml`` of ``bash .ci/run`` on a clean clone of
        transistor INL within 0.25 LSB.
      - Model decks keep lin's netlist and fixture in the same order, and a code-by-code agreement
        row of the project's own.
-     - Not built. The model stands in signoff/pending.
+     - The model bench runs lin's own deck, with more saves and reads, so it cannot differ from
+       lin in order or seed. Operating points with mismatch at slow_cold needed gmin stepping, so
+       the ladder is read from the transient (design failure note "Model operating points with
+       mismatch"). In the datasheet run at tt, sample 1, lin and the model bench both printed
+       8845.17255 ohm for unit xr7a, equal within 1e-9. The code-by-code difference of the two INL
+       curves was at most 0.0022 LSB over 12 runs (row model_inl_code, at most 0.01 LSB), and at
+       least 0.027 LSB in each run with the ladder's mismatch zeroed or doubled, which pytest also
+       shows on a recorded sample.
    * - R13
      - serious
      - lin read the pair's saturation margin through device probes inside wesel_buffer, which fail
@@ -223,7 +238,9 @@ commit 8f89080. The table gives each fix and the run that covers it. A run named
        deleted.
      - netgen compared each redrawn netlist with the one before, device for device, and found
        that the circuits match uniquely (named in the commit that redrew them). The buffer was
-       resized in later commits.
+       resized in later commits. wesel_ls and wesel_testmux were redrawn the same way later, and
+       their three scripts deleted. netgen found both redrawn netlists matching the old ones
+       uniquely, and the netlists are identical line for line apart from xschem's path comment.
    * - 7
      - The plan described eleven level shifters, the design has twelve.
      - The plan now says twelve, and plan_shifter_count left signoff/pending.

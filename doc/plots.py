@@ -53,14 +53,20 @@ def linearity(spec):
 
 
 def settling(spec):
-    figure, axis = plt.subplots(figsize=SIZE)
+    figure, (rise, fall) = plt.subplots(1, 2, figsize=(7.2, 3.6), sharey=True)
     for corner in CORNERS:
         data = table(spec / "settle" / corner / "settle.dat")
-        axis.plot(data[:, 0] * 1e6, data[:, 1], label=corner)
-    axis.set_xlabel("time (us), code 0 to 255 at 2 us and back at 7 us")
-    axis.set_ylabel("V(OUT) (V)")
-    axis.grid(alpha=0.3)
-    axis.legend()
+        for axis, change in ((rise, 2e-6), (fall, 7e-6)):
+            window = (data[:, 0] >= change - 0.1e-6) & (data[:, 0] <= change + 1.2e-6)
+            axis.plot((data[window, 0] - change) * 1e9, data[window, 1], label=corner)
+    rise.set_title("code 0 to 255", fontsize=10)
+    fall.set_title("code 255 to 0", fontsize=10)
+    rise.set_ylabel("V(OUT) (V)")
+    for axis in (rise, fall):
+        axis.axvline(1000, color="grey", linestyle=":")
+        axis.set_xlabel("time after the code change (ns)")
+        axis.grid(alpha=0.3)
+    rise.legend()
     figure.tight_layout()
     figure.savefig(DOC / "wesel_settling.png", dpi=90)
 

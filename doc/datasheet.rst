@@ -1,0 +1,619 @@
+Wesel 8-bit voltage-output DAC
+==============================
+
+Wesel is an 8-bit R-2R DAC hard macro on IHP SG13G2 that sets the reference of a core regulator.
+A code from the 1.2 V core domain sets OUT to code/256 of the 1.2 V reference on VREFH, 4.6875 mV a
+step and 1.1953 V at full scale, into the regulator's 5 pF reference input. The analog part runs
+from the 3.3 V IO rail on thick-oxide devices. Twelve level shifters carry the code and four test
+enables from the core domain to VDDA. The ladder is made of identical 9 kohm rppd units, and each leg
+ends in an NMOS switch pair to VREFH and VREFL. A two-stage Miller buffer built from replicas of one
+PPN bias branch drives OUT. A small sequencer registers the code and, in test mode, steps it once per
+tester strobe and routes either OUT or the bare ladder to an analog test pad. There is no trim, so
+offset and gain error are reported, not bound.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 60
+
+   * - pin
+     - range
+     - function
+   * - VDDA
+     - 3.0 to 3.6 V
+     - level-shifter outputs, ladder switch gates, bias, buffer, test mux
+   * - VSSA
+     - 0 V
+     - analog ground and substrate
+   * - VDDD
+     - 1.08 to 1.32 V
+     - sequencer and level-shifter inputs
+   * - VSSD
+     - 0 V
+     - digital ground
+   * - VREFH
+     - 1.2 V
+     - ladder top, from a source of at most 2 ohm
+   * - VREFL
+     - 0 V
+     - ladder bottom, returned on its own pin so that the code-dependent ladder current stays out of
+       VSSA
+   * - OUT
+     - 0 to 1.2 V
+     - buffered output, 5 pF load
+   * - ATEST
+     - 0 to 1.2 V
+     - analog test pad, high impedance outside test mode
+   * - clk
+     - VDDD logic
+     - sequencer clock, 50 MHz
+   * - rst_n
+     - VDDD logic
+     - reset, asserted asynchronously and released through two flip-flops
+   * - code[7:0]
+     - VDDD logic
+     - code, registered on clk
+   * - test_en, strobe, sel_lad
+     - VDDD logic
+     - tester pins, asynchronous, each through a two-flop synchronizer
+
+Normal operation
+----------------
+
+With test_en low, the sequencer registers code on every clock, and the level shifters, the ladder
+and the buffer follow one clock later. Every bit of the code comes from one register, so the level
+shifters see one edge. Their gate drives are break-before-make, so no ladder leg is tied to both
+references during a change. OUT settles to 0.5 LSB within 1 us of a full-scale step at every
+corner. After reset the code is 0 and every test enable is low.
+
+The ladder's output node lad has a source resistance of one unit (about 9 kohm) at every code. The
+buffer's input pair is a PMOS pair, so OUT follows lad from 0 V. At codes below about 3 the output
+driver leaves saturation, which is why linearity is specified over codes 3 to 252 with an endpoint
+fit.
+
+Test mode
+---------
+
+With test_en high, the code register holds its value and every synchronized rising strobe adds one,
+wrapping from 255 to 0, so a tester can load a start code in normal mode and step from there. On
+entry the sequencer precharges ATEST from OUT in two steps, because the tester's 50 pF sits at 0 V
+and closing a path gate on it would pull OUT down by about 1 V:
+
+.. list-table::
+   :header-rows: 1
+
+   * - clocks after entry
+     - enable
+     - ATEST path
+   * - 6000
+     - en_pre1
+     - from OUT through about 330 kohm
+   * - 1
+     - none
+     -
+   * - 300
+     - en_pre2
+     - from OUT through about 11 kohm
+   * - 1
+     - none
+     -
+   * - at least 51
+     - en_buf
+     - from OUT through the 2 kohm isolation resistor
+   * - then
+     - en_buf or en_lad
+     - as sel_lad selects, by an ordinary path change
+
+The buffered path always follows the precharge, and the ladder path is reached only by a path
+change at least 50 clocks later, once ATEST has settled through the isolation resistor. Every path
+change passes one clock with both path gates off. Leaving test mode turns every gate off. At a 50 MHz
+clock the buffered path turns on 126 us after test_en rises. The tester must wait at least 2 us a step
+on the buffered path and 5 us on the ladder path, whose 9 kohm source meets the 50 pF tester load.
+While the ladder path is selected, the tester's 10 Mohm loads the ladder, so OUT reads about 0.2 LSB
+low at full scale until that path is turned off again.
+
+Power-up
+--------
+
+VDDA may rise while VDDD is absent. Every level shifter then comes up low, so the code is 0, every
+leg is on VREFL and every test gate is off. A level shifter that is already running keeps its state
+when VDDD is removed, so the code and a test gate that is on stay as they were until VDDD returns and the
+sequencer is reset. The bias branch has no zero-current state and needs no start-up circuit. OUT
+reaches 0.5 LSB of its final value within 0.015 us of the end of a 10 us VDDA ramp at code 128.
+
+Electrical characteristics
+--------------------------
+
+The figures below were made by ``signoff run signoff/wesel.toml`` on commit 88c7322 on 2026-12-25
+(the datasheet run), which ended in SIGNOFF PASS. In that run the buffer and its bias are simulated
+from their drawn and extracted layouts (capacitance only), and the level shifters, the ladder and
+the test mux from their schematics with estimated wire loads, so every macro figure is marked
+extracted. Figures marked model come from the Python model in the same run, and those marked core
+from the drawn core alone. Limits are the specification's, and rows marked own are the project's
+own. Where a figure has mismatch samples, the cell gives the worst of them.
+
+.. list-table:: Corners
+   :header-rows: 1
+
+   * - corner
+     - process
+     - VDDA
+     - VDDD
+     - temperature
+     - resistors, capacitors
+   * - tt
+     - typical
+     - 3.3 V
+     - 1.2 V
+     - 27 C
+     - typical
+   * - slow_cold
+     - slow
+     - 3.0 V
+     - 1.08 V
+     - -20 C
+     - worst case
+   * - fast_hot
+     - fast
+     - 3.6 V
+     - 1.32 V
+     - 105 C
+     - best case
+
+Static
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source
+   * - INL, codes 3 to 252, endpoint fit, worst of 10 samples
+     - at most 1 LSB
+     - 0.108
+     - 0.106
+     - 0.122
+     - extracted, lin
+   * - DNL, same conditions
+     - at most 0.5 LSB
+     - 0.162
+     - 0.162
+     - 0.164
+     - extracted, lin
+   * - offset at code 0 of the endpoint line, without mismatch
+     - reported
+     - 0.017 LSB
+     - 0.014 LSB
+     - 0.042 LSB
+     - extracted, lin
+   * - offset, range over 10 samples
+     - reported
+     - -0.153 to 0.165 LSB
+     - -0.144 to 0.170 LSB
+     - -0.119 to 0.183 LSB
+     - extracted, lin
+   * - gain error, without mismatch
+     - reported
+     - -0.076 LSB
+     - -0.062 LSB
+     - -0.127 LSB
+     - extracted, lin
+   * - gain error, range over 10 samples
+     - reported
+     - -0.084 to -0.068 LSB
+     - -0.087 to -0.057 LSB
+     - -0.137 to -0.119 LSB
+     - extracted, lin
+   * - buffer random offset at code 128, one sigma of 10 samples
+     - own, at most 0.7 mV
+     - 0.526 mV
+     - 0.544 mV
+     - 0.515 mV
+     - extracted, lin
+   * - ladder unit resistance, mean
+     - under 10 kohm
+     - 8.915 kohm
+     - 9.735 kohm
+     - 8.149 kohm
+     - schematic, ladder
+   * - largest VREFH switch resistance
+     - own, at most 10 ohm
+     - 5.73 ohm
+     - 6.79 ohm
+     - 5.93 ohm
+     - schematic, ladder
+   * - largest VREFL switch resistance
+     - own, at most 10 ohm
+     - 5.81 ohm
+     - 5.48 ohm
+     - 6.61 ohm
+     - schematic, ladder
+   * - ladder DNL at lad without mismatch
+     - own, at most 0.05 LSB
+     - 0.027
+     - 0.026
+     - 0.032
+     - model, ladder
+   * - ladder INL at lad without mismatch
+     - reported
+     - 0.030
+     - 0.030
+     - 0.032
+     - model, ladder
+
+The offset is the endpoint line's value at code 0 less the ideal, and the gain error is the line's
+slope against the ideal step, times 256. Both are untrimmed.
+
+Model
+~~~~~
+
+The model (wesel/model.py) solves the ladder's nodal equations at every code from the resistance of
+each of its 25 units and of each switch, with the 2 ohm reference source, and adds the buffer's
+transfer V(OUT) - V(lad). The model bench (wesel/model_bench.py) takes all of these from lin's own
+deck at the corner and sample in hand, with lin's netlist in lin's order, so that every device draws
+the same mismatch as in lin. The bench and lin both print the zero-bias resistance of ladder unit
+xr7a. At tt, sample 1, of the datasheet run both printed 8845.17255 ohm, which agree within 1e-9.
+Rejection and noise come from an AC and a .noise run at code 128 without mismatch. The model's noise
+is the ladder's thermal noise, 4kT times the ladder's output resistance from the nodal solve over
+1 Hz to 1 MHz, summed with the rest of the transistor noise at OUT.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source
+   * - model INL against the transistor INL of the same sample, 4 samples
+     - at most 0.25 LSB
+     - 0.00045
+     - 0.00057
+     - 0.00030
+     - model
+   * - largest code-by-code difference of the two INL curves, 4 samples
+     - own, at most 0.01 LSB
+     - 0.0019
+     - 0.0020
+     - 0.0022
+     - model
+   * - the same with the ladder's mismatch left out, least of 4 samples
+     - must exceed 0.01 LSB
+     - 0.027
+     - 0.027
+     - 0.027
+     - model
+   * - the same with the ladder's mismatch doubled, least of 4 samples
+     - must exceed 0.01 LSB
+     - 0.027
+     - 0.027
+     - 0.027
+     - model
+   * - model INL, worst of 4 samples
+     - at most 1 LSB
+     - 0.099
+     - 0.095
+     - 0.118
+     - model
+   * - model DNL, worst of 4 samples
+     - at most 0.5 LSB
+     - 0.162
+     - 0.162
+     - 0.157
+     - model
+   * - unit spread, one sigma within a sample
+     - reported
+     - 0.077 to 0.108%
+     - 0.077 to 0.108%
+     - 0.077 to 0.108%
+     - model
+   * - rejection at 100 kHz
+     - at least 36 dB
+     - 44.5 dB
+     - 43.2 dB
+     - 45.4 dB
+     - model
+   * - output noise, 1 Hz to 1 MHz
+     - at most 60 uVrms
+     - 17.2 uVrms
+     - 18.2 uVrms
+     - 18.0 uVrms
+     - model
+   * - of which the ladder's thermal noise
+     - reported
+     - 12.2 uVrms
+     - 11.7 uVrms
+     - 13.1 uVrms
+     - model
+
+Linearity yield
+~~~~~~~~~~~~~~~
+
+``make yield`` runs the model bench at every corner with its 4 mismatch samples, pools the units'
+spread about each sample's own mean, and then draws 1000 ladders a corner with every unit from that
+spread, the switches of sample 1 and the buffer transfer of each sample in turn
+(wesel/ladder_yield.py, numpy generator seed 1). It was run on commit 88c7322 on 2026-12-25. The
+yield counts ladders with INL at most 1 LSB and DNL at most 0.5 LSB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - unit sigma
+     - INL median
+     - INL worst
+     - DNL median
+     - DNL worst
+     - yield
+   * - tt
+     - 0.087%
+     - 0.071 LSB
+     - 0.197 LSB
+     - 0.084 LSB
+     - 0.362 LSB
+     - 1000 of 1000
+   * - slow_cold
+     - 0.087%
+     - 0.070 LSB
+     - 0.201 LSB
+     - 0.087 LSB
+     - 0.377 LSB
+     - 1000 of 1000
+   * - fast_hot
+     - 0.087%
+     - 0.097 LSB
+     - 0.231 LSB
+     - 0.084 LSB
+     - 0.382 LSB
+     - 1000 of 1000
+
+The units' spread is the same at every corner because sample k draws the same mismatch at every
+corner. With no failing ladder in 1000 draws, the yield loss is below 0.3% at 95% confidence. The
+smallest margin is in DNL, 0.12 LSB at fast_hot.
+
+Dynamic
+~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source
+   * - full-scale settling to 0.5 LSB, worse of rise and fall
+     - at most 1000 ns
+     - 536 ns
+     - 714 ns
+     - 537 ns
+     - extracted, settle
+   * - overshoot, worse of rise and fall
+     - own, at most 120 mV
+     - 6.6 mV
+     - 1.5 mV
+     - 17.5 mV
+     - extracted, settle
+   * - phase margin into 5 pF, worst of codes 3, 128 and 252
+     - at least 55 deg
+     - 74.5 deg
+     - 72.9 deg
+     - 71.2 deg
+     - extracted, stab
+   * - the same with VDDA at 3.0 V
+     - own, at least 55 deg
+     - 70.4 deg
+     - 72.9 deg
+     - 65.6 deg
+     - extracted, stab
+   * - phase margin with the test path and tester load
+     - at least 45 deg
+     - 75.3 deg
+     - 74.4 deg
+     - 72.1 deg
+     - extracted, stab
+   * - unity-gain frequency, codes 128 and 252
+     - own, at least 7 MHz
+     - 15.1 MHz
+     - 8.1 MHz
+     - 20.2 MHz
+     - extracted, stab
+   * - start-up, end of a 10 us VDDA ramp to 0.5 LSB
+     - at most 10 us
+     - 0.007 us
+     - 0.015 us
+     - 0.007 us
+     - extracted, startup
+
+Supply
+~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source
+   * - VDDA current, worst of codes 0, 128 and 255
+     - at most 400 uA at tt
+     - 257.5 uA
+     - 105.3 uA
+     - 452.9 uA
+     - extracted, idd
+   * - rejection of VDDA ripple at 100 kHz, code 128
+     - at least 36 dB
+     - 44.5 dB
+     - 43.2 dB
+     - 45.4 dB
+     - extracted, psrr
+   * - rejection at 1 MHz
+     - at least 20 dB (stretch)
+     - 24.5 dB
+     - 23.3 dB
+     - 25.4 dB
+     - extracted, psrr
+   * - output noise, 1 Hz to 1 MHz, code 128, estimated from .noise
+     - at most 60 uVrms (stretch)
+     - 17.2 uVrms
+     - 18.2 uVrms
+     - 18.0 uVrms
+     - extracted, noise
+
+The supply current is bound at tt only. The bias current follows the PPN branch, so it moves by a
+factor of about four between slow_cold and fast_hot. The slow_cold and fast_hot figures come from
+``signoff sim signoff/wesel.toml idd --corner slow_cold,fast_hot --samples 0`` on commit 88c7322 on
+2026-12-25, outside the datasheet run, and are not bound.
+
+Test path
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 11 11 11 19
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+     - source
+   * - buffered test path against OUT, codes 3, 128 and 252
+     - at most 0.25 LSB
+     - 0.064
+     - 0.070
+     - 0.058
+     - extracted, testpath
+   * - ladder test path against lad
+     - own, at most 0.25 LSB
+     - 0.014
+     - 0.016
+     - 0.014
+     - extracted, testpath
+   * - OUT movement at entry, path change and exit, code 255
+     - own, at most 0.5 LSB
+     - 0.332
+     - 0.297
+     - 0.355
+     - extracted, entry
+   * - ATEST within 0.25 LSB of OUT after test_en rises
+     - own, at most 128 us
+     - 126.1 us
+     - 126.2 us
+     - 126.1 us
+     - extracted, entry
+   * - OUT movement at the change to the ladder path, 4 samples
+     - own, at most 0.5 LSB
+     -
+     - 0.273
+     - 0.250
+     - extracted, ladder_entry
+
+The whole macro with its sequencer in the loop (func, Icarus through ngspice's d_cosim) reads the
+settled output over stepped codes within 0.030, 0.026 and 0.063 LSB of the line through codes 3 and
+252 at tt, slow_cold and fast_hot, against a limit of 1 LSB.
+
+Sequencer
+~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+   :widths: 45 25 30
+
+   * - figure
+     - limit
+     - result
+   * - failures of the self-checking Icarus testbench against its reference model
+     - 0
+     - 0
+   * - outputs unknown during and after reset
+     - 0
+     - 0
+   * - worst setup slack, slow and fast corners, 5% derate, routed
+     - at least 0 ns
+     - 1.632 ns
+   * - worst hold slack, same conditions
+     - at least 0 ns
+     - 0.122 ns
+   * - routing and antenna violations
+     - 0
+     - 0
+
+The testbench (benches/seq/wesel_seq_tb.sv) covers normal mode, stepping with wrap, both precharge
+counts, the buffered path after the precharge and the ladder path only by a later change,
+break-before-make at every change, exit from each state, reset in the middle of a sequence and a
+strobe during the precharge. The flow (flow/run.sh) runs the kit's stock OpenROAD flow on
+sg13g2_stdcell, with 282 cells on about 119 um by 119 um. Its worst setup slack is on the 2 ns bound
+from the asynchronous rst_n to its first flip-flop, and the clocked paths keep about 14.5 ns.
+
+Drawn core
+~~~~~~~~~~
+
+``signoff run signoff/wesel_core.toml`` judges the buffer and bias alone, extracted, driven in unity
+gain from 0.6 V behind 9 kohm with 5 pF on OUT. In the CI run on a clean clone of commit 6ccfe1d on
+2026-12-25 it ended in SIGNOFF PASS with zero DRC errors, an LVS match on both cells, rejection at
+100 kHz of at least 43.2 dB, phase margin of at least 70.6 deg and start-up within 0.015 us. The
+layout is described in doc/layout.rst.
+
+.. figure:: wesel_core_layout.png
+
+   The drawn core, wesel_bias and wesel_buffer (``python3 layout/plot_layout.py`` after
+   ``make layout``).
+
+Curves
+------
+
+Each curve is drawn by ``python3 doc/plots.py build/signoff/wesel/spec`` from the datasheet run's
+bench outputs.
+
+.. figure:: wesel_linearity.png
+
+   INL and DNL against code at tt, sample 1, from lin's transient on the transistors and from the
+   model (model bench).
+
+.. figure:: wesel_settling.png
+
+   Full-scale steps into 5 pF (settle, no mismatch). The dotted line is the 1 us limit.
+
+.. figure:: wesel_loop_gain.png
+
+   Loop gain and phase in unity gain at code 128 into 5 pF (stab, no mismatch).
+
+.. figure:: wesel_rejection.png
+
+   Rejection of VDDA ripple at code 128 (psrr, no mismatch). The dotted line is the 36 dB limit at
+   100 kHz.
+
+Not met or not simulated
+------------------------
+
+Every row of the specification is met at every corner in the datasheet run. The following are not
+simulated or not bound:
+
+* The benches assemble the analog pad on ATEST from the kit's clamps, diode cells and guard rings
+  without its two dantenna parts (the DCNDiode and the small diode of the secondary protection),
+  because their ngspice model stops test-mode transients with a time step too small. Their 70 fF and
+  picoamperes of reverse current on ATEST are not simulated. The item stays on the pending list.
+* Noise is estimated from .noise at a static code. ngspice has no periodic noise analysis, and its
+  devices make no noise in a transient.
+* The ladder's systematic INL without mismatch, 0.030 to 0.032 LSB, is above the 0.03 LSB that the
+  architecture budgeted for it at tt and fast_hot. It is a budget, not a limit, and the total INL
+  stays under 0.13 LSB against 1 LSB.
+* Offset and gain error are untrimmed and reported, not bound. The supply current is bound at tt
+  only.
+* The flow's own LVS (make lvs) fails as installed and is not run. The flow's violations come from
+  the detailed router's report and OpenROAD's antenna check.

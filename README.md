@@ -31,19 +31,21 @@ whole output-stage current at code 3.
 
 ## Results
 
+The datasheet, doc/datasheet.rst, gives every figure at every corner with its source and run, and
+the curves. This section keeps the short table.
+
 The buffer and its bias are drawn (doc/layout.rst), and every macro bench simulates their extracted
 netlists (capacitance only), with the rest of the macro as schematics with estimated wire loads. The
 drawn core also has a sign-off configuration of its own, signoff/wesel_core.toml, which judges DRC,
-LVS and the rejection row on the core alone. The model is not built. Limits are the specification's,
-and rows not met or not built are listed in signoff/pending.
+LVS and the rejection row on the core alone. Limits are the specification's.
 
-The extracted figures come from `signoff run signoff/wesel.toml -j 3` on commit 4fc68d4 on
-2026-12-25, which ended in SIGNOFF OPEN with every failing item on the pending list. The schematic
-figures come from `signoff sim signoff/wesel.toml BENCHES --schematic --corner tt,slow_cold,fast_hot`
-on commit 5ea3c39 the same day. Both ran lin with 10 fixed-seed mismatch samples a corner and
-ladder_entry with 4, and the rest without mismatch. Each cell gives the worst corner. The kit draws
-mismatch in netlist order, so a sample number draws differently on the schematic and on the
-extracted core.
+The extracted and model figures come from `signoff run signoff/wesel.toml` on commit 88c7322 on
+2026-12-25 (the datasheet run), which ended in SIGNOFF PASS. The schematic figures come from
+`signoff sim signoff/wesel.toml BENCHES --schematic --corner tt,slow_cold,fast_hot` on commit 5ea3c39
+the same day. Both ran lin with 10 fixed-seed mismatch samples a corner and ladder_entry with 4, the
+datasheet run the model bench with 4, and the rest without mismatch. Each cell gives the worst
+corner. The kit draws mismatch in netlist order, so a sample number draws differently on the
+schematic and on the extracted core.
 
 | row | limit | schematic | extracted | status |
 |---|---|---|---|---|
@@ -60,8 +62,9 @@ extracted core.
 | whole macro with its sequencer, at tt | at most 1 LSB | 0.030 LSB | 0.030 LSB | met |
 | whole macro with its sequencer | at most 1 LSB | 0.063 LSB, fast_hot | 0.063 LSB, fast_hot | met |
 | start-up after a 10 us VDDA ramp | at most 10 us | 0.021 us, slow_cold | 0.015 us, slow_cold | met |
-| model INL against transistor INL | at most 0.25 LSB | | | not built |
-| sequencer bench, reset test, setup and hold slack, routing | zero failures, unknowns and violations, no negative slack | | | not built |
+| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | | 0.0006 LSB, slow_cold (model) | met |
+| sequencer testbench failures and unknown outputs after reset (Icarus) | none | | 0 and 0 | met |
+| sequencer routed at the slow and fast corners with a 5% derate: setup and hold slack, violations | at least 0 ns, none | | 1.632 ns, 0.122 ns, 0 | met |
 
 Rows of the project's own:
 
@@ -80,6 +83,9 @@ Rows of the project's own:
 | buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | 0.541 mV, slow_cold | 0.544 mV, slow_cold | met |
 | code after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
 | test gates on after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
+| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | | 0.0022 LSB, fast_hot (model) | met |
+| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | 0.032 LSB, fast_hot | | met |
+| VREFH and VREFL switch resistance | at most 10 ohm | 6.8 ohm, slow_cold (VREFH) | | met |
 
 (1) That run printed the pair's source-drain voltage (0.665 V) before lin subtracted pairsat's
 largest saturation voltage of 0.201 V.
@@ -89,92 +95,60 @@ with zero DRC errors and an LVS match on both cells, rejection at 100 kHz of at 
 margin of at least 70.6 deg and both planted faults caught. The crossings of the specification's
 ranges are recorded in doc/crossings.rst and thirty mismatch samples a corner in doc/mismatch.rst.
 
-The supply current is bound at tt only. It is 105 uA at slow_cold and 453 uA at fast_hot, where the
-bias current follows the PPN branch. Untrimmed offset and gain error are reported, not bound.
-Without mismatch, lin on the extracted core gave an endpoint offset of 0.017 LSB and a gain error of
--0.076 LSB at tt (`signoff sim signoff/wesel.toml lin --corner tt --samples 0`, 2026-12-25).
+The supply current is bound at tt only, and offset and gain error are reported, not bound (see the
+datasheet).
 
 The project is signed off only when `signoff run` ends in SIGNOFF PASS on every configuration in
-signoff/. The macro's configuration now ends in SIGNOFF OPEN, which means that every failing item is
-on the pending list. Those items are the parts not built yet (model, sequencer bench and flow, two
-planted faults, datasheet).
+signoff/. In the datasheet run the macro's configuration ended in SIGNOFF PASS. signoff/pending
+keeps the one part that is not simulated, the pad's two dantenna parts.
 
 ## Getting started
 
-On a machine with the tools below, two commands do all the set-up:
+On a machine with the tools below, these targets build and run everything:
 
 ```
 make func       # builds netlists and the sequencer, runs the whole macro at tt, prints code and V(OUT)
-make test       # installs pytest and klayout, runs the tests of the linearity extractor and rule scripts
+make test       # installs the Python packages, runs the tests of the extractor, model and rule scripts
 make layout     # draws the core in Magic, writes build/gds/wesel_bias.gds, wesel_buffer.gds, wesel_core.gds
 make rules      # the project's own LU.b and wide-metal spacing measurements on those three files
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes)
 make mismatch   # lin with 30 mismatch samples a corner on seed 7 (outside CI, about two hours on 2 cores)
+make yield      # the model bench at every corner, then INL and DNL yield over 1000 drawn ladders a corner
 ```
 
 `bash .ci/run` is the continuous-integration job. It runs `make test`, builds the netlists, the
 sequencer and the layout, runs the rule scripts, runs `signoff run` whole on signoff/wesel.toml
 (the macro) and signoff/wesel_core.toml (the drawn core alone), prints signoff/pending and its own
-running time.
+running time. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
+bench flow, and its ORFS steps took 98 s on two cores in the datasheet run.
 
 | tool | use |
 |---|---|
 | signoff | the project's sign-off command; only a last line of SIGNOFF PASS is signed off |
 | xschem | netlists the leaf schematics |
 | ngspice 45 with the kit's OSDI models | every bench |
-| Icarus Verilog | the sequencer inside ngspice through d_cosim |
-| Python 3 with pytest and the klayout module | the linearity extractor, the rule scripts, the layout figure, and their tests |
+| Icarus Verilog | the sequencer inside ngspice through d_cosim, and its own testbench |
+| OpenROAD-flow-scripts in FLOW_HOME, with OpenROAD and Yosys | the sequencer's flow on sg13g2_stdcell |
+| Python 3 with pytest, numpy, scipy, matplotlib and the klayout module | the linearity extractor, the model, the rule scripts, the figures, and their tests |
 | Magic | draws the core with the kit's device generators; sign-off extracts with it |
 | Netgen | sign-off's LVS |
 | IHP SG13G2 kit under PDK_ROOT | models, std cells, IO pad cells, Magic technology, KLayout DRC decks |
-
-## Pins
-
-| pin | range | function |
-|---|---|---|
-| VDDA | 3.0 to 3.6 V | level-shifter outputs, ladder switch gates, bias, buffer, test mux |
-| VSSA | 0 V | analog ground and substrate |
-| VDDD | 1.08 to 1.32 V | sequencer and level-shifter inputs |
-| VSSD | 0 V | digital ground |
-| VREFH | 1.2 V | ladder top |
-| VREFL | 0 V | ladder bottom, on its own pin so that the code-dependent ladder current stays out of VSSA |
-| OUT | 0 to 1.2 V | buffered output |
-| ATEST | 0 to 1.2 V | analog test pad |
-| clk, rst_n, code[7:0], test_en, strobe, sel_lad | VDDD logic | sequencer inputs |
-
-## Operation
-
-With test_en low, dac follows code one clock later. With test_en high, dac holds and every rising
-strobe (after a two-flop synchronizer) adds one, wrapping from 255 to 0. On entry the sequencer
-precharges ATEST from OUT in two steps, 6000 clocks through about 330 kohm and then 300 clocks
-through about 11 kohm, and then always closes the buffered path, whatever sel_lad says. It holds that
-path for 50 clocks, so that ATEST settles through the isolation resistor, and only then follows
-sel_lad, so a high sel_lad reaches the ladder path by an ordinary path change. A path change turns
-both path gates off for one clock, and leaving test mode turns every gate off. At a 50 MHz clock the
-buffered path closes 126 us after test_en rises and the ladder path, when selected, about 1 us
-later. The tester then waits 2 us a step on the buffered path and 5 us on the ladder path.
-
-While the ladder path is selected, the tester's 10 Mohm loads the 9 kohm ladder, so OUT reads about
-0.2 LSB low at full scale until that path is turned off again.
-
-When VDDA powers up while VDDD is absent, every level shifter comes up low, so the code is 0 and
-every test gate is off. A level shifter that is already running keeps its state when VDDD is
-removed.
 
 ## Layout of the repository
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, and the scripts that typed out the regular ones |
+| xschem/ | leaf schematics and symbols, and the script that typed out the ladder, a regular array |
 | layout/ | the Magic script that draws the core, the GDS finishing step and the layout figure's script |
 | spice/ | wesel_analog, the hand-written level above the leaves with estimated wire loads |
 | rtl/ | the sequencer |
-| benches/ | ngspice decks, one a figure group, and their shared fixture |
-| wesel/ | the linearity extractor and the two rule scripts (LU.b, wide-metal spacing) |
+| flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
+| benches/ | ngspice decks, one a figure group, and their shared fixture; the sequencer's Icarus testbench in benches/seq/ |
+| wesel/ | the linearity extractor, the error and noise model with its bench and yield script, and the two rule scripts (LU.b, wide-metal spacing) |
 | signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the passive crossings, outside CI |
-| tests/ | pytest cases, and the planted faults in tests/faults/ |
-| doc/ | the design review, the layout, the crossings, the mismatch record and notes on design failures |
+| tests/ | pytest cases, their recorded inputs in tests/cases/, and the planted faults in tests/faults/ |
+| doc/ | the datasheet and its curves, the design review, the layout, the crossings, the mismatch record and notes on design failures |
 
 The benches assemble the kit's analog pad without its two dantenna parts (the DCNDiode and the
 small diode of the secondary protection). Their ngspice model stops test-mode transients with a time
