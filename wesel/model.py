@@ -63,7 +63,6 @@ class Prediction:
     offset_lsb: float
     gain_error_lsb: float
     inl: dict
-    noise_uvrms: float = math.nan
 
 
 # node numbering: n0 to n7 (n7 is lad), then VREFH and VREFL

@@ -34,17 +34,15 @@ class BenchError(RuntimeError):
     pass
 
 
+def legs():
+    return [str(bit) for bit in range(BITS)] + ["t"]
+
+
 def unit_names():
-    legs = [str(bit) for bit in range(BITS)] + ["t"]
-    upper = [f"xr{leg}a" for leg in legs]
-    lower = [f"xr{leg}b" for leg in legs]
+    upper = [f"xr{leg}a" for leg in legs()]
+    lower = [f"xr{leg}b" for leg in legs()]
     arms = [f"xra{arm}" for arm in range(BITS - 1)]
     return upper, lower, arms
-
-
-def leg_nodes(leg):
-    top = "xdut.xloop.lad" if leg == "7" else f"{LADDER}.n{leg}" if leg != "t" else f"{LADDER}.n0"
-    return top, f"{LADDER}.mid{leg}", f"{LADDER}.leg{leg}"
 
 
 def lin_circuit(root, header, netlist):
@@ -76,10 +74,6 @@ def static_circuit(circuit):
     return "\n".join(lines)
 
 
-def legs():
-    return [str(bit) for bit in range(BITS)] + ["t"]
-
-
 def unit_keys():
     upper, lower, arms = unit_names()
     return [f"@n.{LADDER}.{unit}.nr1[r_dc]" for unit in upper + lower + arms]
@@ -89,9 +83,8 @@ def node_names():
     """Named copies of the leg and rail voltages, so that both decks print the same names."""
     names = {"at_vrefh": "v(vrefh)", "at_vrefl": "v(vrefl)"}
     for leg in legs():
-        _, mid, end = leg_nodes(leg)
-        names[f"at_mid{leg}"] = f"v({mid})"
-        names[f"at_leg{leg}"] = f"v({end})"
+        names[f"at_mid{leg}"] = f"v({LADDER}.mid{leg})"
+        names[f"at_leg{leg}"] = f"v({LADDER}.leg{leg})"
     return names
 
 
@@ -116,7 +109,7 @@ def probe_deck(head, circuit, code):
 
 
 def transient_deck(head, circuit, control):
-    """lin's own deck, which also reads the legs at the probe codes and OUT's source, lad, at every code."""
+    """lin's own deck, which also reads the legs at the probe codes and lad at every code."""
     nodes = " ".join(vector for vector in node_names().values() if "xladder" in vector)
     control, count = re.subn(r"(?m)^tran ", f"save {nodes}\ntran ", control, count=1)
     body, _, tail = control.rpartition(".endc")
