@@ -11,12 +11,13 @@ import matplotlib.pyplot as plt
 import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
-from wesel.linearity import CODES, FIRST_CODE, LAST_CODE, inl_by_code  # noqa: E402
+from wesel import linearity as lin  # noqa: E402
 from wesel.model import from_record, predict  # noqa: E402
 
 CORNERS = ("tt", "slow_cold", "fast_hot")
 DOC = Path(__file__).resolve().parent
 SIZE = (6.4, 3.6)
+TALL = (6.4, 4.8)
 
 
 def table(path):
@@ -24,32 +25,31 @@ def table(path):
     return np.array([[float(field) for field in row] for row in rows if row[0][0] in "0123456789-+."])
 
 
-def dnl_by_code(out):
-    lsb = (out[LAST_CODE] - out[FIRST_CODE]) / (LAST_CODE - FIRST_CODE)
-    return np.diff(out[FIRST_CODE:LAST_CODE + 1]) / lsb - 1
+def finish(figure, axes, name, which="major"):
+    for axis in axes:
+        axis.grid(alpha=0.3, which=which)
+    figure.tight_layout()
+    figure.savefig(DOC / name, dpi=90)
 
 
 def linearity(spec):
     record = spec / "model" / "tt_sample_1" / "model.json"
     ladder, buffer, transistor = from_record(json.loads(record.read_text()))
     model = predict(ladder, buffer)
-    out = np.array([transistor[code] for code in range(CODES)])
-    codes = np.arange(FIRST_CODE, LAST_CODE + 1)
-    transistor_inl = inl_by_code(transistor, ladder.vref)
+    measured = lin.linearity(transistor, ladder.vref)
+    codes = range(lin.FIRST_CODE, lin.LAST_CODE + 1)
+    steps = range(lin.FIRST_CODE, lin.LAST_CODE)
 
-    figure, (upper, lower) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
-    upper.plot(codes, [transistor_inl[code] for code in codes], label="transistors")
+    figure, (upper, lower) = plt.subplots(2, 1, figsize=TALL, sharex=True)
+    upper.plot(codes, [measured.inl[code] for code in codes], label="transistors")
     upper.plot(codes, [model.inl[code] for code in codes], "--", label="model")
     upper.set_ylabel("INL (LSB)")
     upper.legend(loc="upper right")
-    lower.plot(codes[:-1], dnl_by_code(out), label="transistors")
-    lower.plot(codes[:-1], dnl_by_code(model.out), "--", label="model")
+    lower.plot(steps, [measured.dnl[code] for code in steps], label="transistors")
+    lower.plot(steps, [model.dnl[code] for code in steps], "--", label="model")
     lower.set_ylabel("DNL (LSB)")
     lower.set_xlabel("code")
-    for axis in (upper, lower):
-        axis.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(DOC / "wesel_linearity.png", dpi=90)
+    finish(figure, (upper, lower), "wesel_linearity.png")
 
 
 def settling(spec):
@@ -65,14 +65,12 @@ def settling(spec):
     for axis in (rise, fall):
         axis.axvline(1000, color="grey", linestyle=":")
         axis.set_xlabel("time after the code change (ns)")
-        axis.grid(alpha=0.3)
     rise.legend()
-    figure.tight_layout()
-    figure.savefig(DOC / "wesel_settling.png", dpi=90)
+    finish(figure, (rise, fall), "wesel_settling.png")
 
 
 def loop_gain(spec):
-    figure, (gain, phase) = plt.subplots(2, 1, figsize=(6.4, 4.8), sharex=True)
+    figure, (gain, phase) = plt.subplots(2, 1, figsize=TALL, sharex=True)
     for corner in CORNERS:
         data = table(spec / "stab" / corner / "loop_128.dat")
         gain.semilogx(data[:, 0], data[:, 1], label=corner)
@@ -81,10 +79,7 @@ def loop_gain(spec):
     phase.set_ylabel("loop phase (deg)")
     phase.set_xlabel("frequency (Hz), code 128, 5 pF")
     gain.legend()
-    for axis in (gain, phase):
-        axis.grid(alpha=0.3, which="both")
-    figure.tight_layout()
-    figure.savefig(DOC / "wesel_loop_gain.png", dpi=90)
+    finish(figure, (gain, phase), "wesel_loop_gain.png", which="both")
 
 
 def rejection(spec):
@@ -95,10 +90,8 @@ def rejection(spec):
     axis.axhline(36, color="grey", linestyle=":")
     axis.set_xlabel("frequency (Hz), code 128")
     axis.set_ylabel("rejection of VDDA (dB)")
-    axis.grid(alpha=0.3, which="both")
     axis.legend()
-    figure.tight_layout()
-    figure.savefig(DOC / "wesel_rejection.png", dpi=90)
+    finish(figure, (axis,), "wesel_rejection.png", which="both")
 
 
 def main():

@@ -3,12 +3,13 @@
 import argparse
 import json
 import sys
+from dataclasses import replace
 from pathlib import Path
 
 import numpy as np
 
 from wesel.linearity import InvalidRun, RecordError
-from wesel.model import Ladder, from_record, predict
+from wesel.model import BITS, from_record, predict
 
 INL_LIMIT = 1.0
 DNL_LIMIT = 0.5
@@ -45,8 +46,7 @@ def draw(ladder, sigma, generator):
     def units(count):
         return list(mean * (1 + sigma * generator.standard_normal(count)))
 
-    return Ladder(units(9), units(9), units(7), ladder.switch_high, ladder.switch_low, ladder.vref,
-                  ladder.source_high, ladder.source_low)
+    return replace(ladder, upper=units(BITS + 1), lower=units(BITS + 1), arms=units(BITS - 1))
 
 
 def corner_yield(runs, draws, generator):
@@ -68,7 +68,6 @@ def corner_yield(runs, draws, generator):
         "samples": len(runs), "unit_sigma_pct": 100 * sigma,
         "inl_median": float(np.median(inl)), "inl_worst": float(inl.max()),
         "dnl_median": float(np.median(dnl)), "dnl_worst": float(dnl.max()),
-        "inl_yield": float(np.mean(inl <= INL_LIMIT)), "dnl_yield": float(np.mean(dnl <= DNL_LIMIT)),
         "yield": float(np.mean((inl <= INL_LIMIT) & (dnl <= DNL_LIMIT))),
     }
 

@@ -3,7 +3,7 @@
 import argparse
 import os
 import sys
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 
 FIRST_CODE = 3
 LAST_CODE = 252
@@ -27,6 +27,8 @@ class Linearity:
     lsb_v: float
     worst_inl_code: int
     worst_dnl_code: int
+    inl: dict = field(repr=False)
+    dnl: dict = field(repr=False)
 
 
 def read_records(lines):
@@ -68,17 +70,13 @@ def endpoint_error(records, vref, first=FIRST_CODE, last=LAST_CODE):
     return max(abs(volts - start - (code - first) * lsb) / lsb for code, volts in records.items())
 
 
-def inl_by_code(records, vref, first=FIRST_CODE, last=LAST_CODE):
+def linearity(records, vref, first=FIRST_CODE, last=LAST_CODE):
     missing = [code for code in range(first, last + 1) if code not in records]
     if missing:
         raise RecordError(f"codes missing: {missing[:8]}")
     start, lsb = endpoint_line(records, vref, first, last)
-    return {code: (records[code] - start - (code - first) * lsb) / lsb for code in range(first, last + 1)}
 
-
-def linearity(records, vref, first=FIRST_CODE, last=LAST_CODE):
-    inl = inl_by_code(records, vref, first, last)
-    start, lsb = endpoint_line(records, vref, first, last)
+    inl = {code: (records[code] - start - (code - first) * lsb) / lsb for code in range(first, last + 1)}
     dnl = {code: (records[code + 1] - records[code]) / lsb - 1 for code in range(first, last)}
     worst_inl = max(inl, key=lambda code: abs(inl[code]))
     worst_dnl = max(dnl, key=lambda code: abs(dnl[code]))
@@ -92,7 +90,13 @@ def linearity(records, vref, first=FIRST_CODE, last=LAST_CODE):
         lsb_v=lsb,
         worst_inl_code=worst_inl,
         worst_dnl_code=worst_dnl,
+        inl=inl,
+        dnl=dnl,
     )
+
+
+def inl_by_code(records, vref, first=FIRST_CODE, last=LAST_CODE):
+    return linearity(records, vref, first, last).inl
 
 
 def main(argv=None):

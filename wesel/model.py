@@ -1,12 +1,12 @@
 """Error and noise model of the macro: the R-2R ladder by nodal analysis, then the buffer."""
 
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 
 import numpy as np
 from scipy.interpolate import PchipInterpolator
 
-from wesel.linearity import CODES, FIRST_CODE, LAST_CODE, inl_by_code, linearity
+from wesel.linearity import CODES, FIRST_CODE, LAST_CODE, linearity
 
 BITS = 8
 BOLTZMANN = 1.380649e-23
@@ -35,8 +35,7 @@ class Ladder:
         def scale(values):
             return [mean + factor * (value - mean) for value in values]
 
-        return Ladder(scale(self.upper), scale(self.lower), scale(self.arms), list(self.switch_high),
-                      list(self.switch_low), self.vref, self.source_high, self.source_low)
+        return replace(self, upper=scale(self.upper), lower=scale(self.lower), arms=scale(self.arms))
 
 
 @dataclass
@@ -63,6 +62,7 @@ class Prediction:
     offset_lsb: float
     gain_error_lsb: float
     inl: dict
+    dnl: dict
 
 
 # node numbering: n0 to n7 (n7 is lad), then VREFH and VREFL
@@ -123,16 +123,14 @@ def thermal_noise_vrms(resistance, temperature_c, low_hz, high_hz):
     return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance * (high_hz - low_hz))
 
 
-def predict(ladder, buffer=None, vref=None):
+def predict(ladder, buffer=None):
     """OUT at every code, with the endpoint-fit figures over codes 3 to 252."""
     lad = ladder_output(ladder)
     out = buffer.output(lad) if buffer is not None else lad
-    records = dict(enumerate(out))
-    reference = ladder.vref if vref is None else vref
-    result = linearity(records, reference)
+    result = linearity(dict(enumerate(out)), ladder.vref)
     return Prediction(out=out, lad=lad, inl_lsb=result.inl_lsb, dnl_lsb=result.dnl_lsb,
                       offset_lsb=result.offset_lsb, gain_error_lsb=result.gain_error_lsb,
-                      inl=inl_by_code(records, reference))
+                      inl=result.inl, dnl=result.dnl)
 
 
 def code_by_code_error(model_inl, transistor_inl, first=FIRST_CODE, last=LAST_CODE):

@@ -13,8 +13,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from wesel import linearity as lin
-from wesel.model import (BITS, Buffer, Ladder, code_by_code_error, output_resistance, predict,
-                         thermal_noise_vrms)
+from wesel.model import (BITS, BOLTZMANN, Buffer, Ladder, code_by_code_error, output_resistance,
+                         predict, thermal_noise_vrms)
 
 LADDER = "xdut.xloop.xladder"
 PROBE_CODES = (85, 170)
@@ -269,7 +269,7 @@ def ladder_noise_at_out(directory, temperature_c):
     frequency = table[:, 0]
     impedance = table[:, 1] + 1j * table[:, 2]
     out = table[:, 4] + 1j * table[:, 5]
-    density = 4 * 1.380649e-23 * (temperature_c + 273.15) * impedance.real * np.abs(out / impedance) ** 2
+    density = 4 * BOLTZMANN * (temperature_c + 273.15) * impedance.real * np.abs(out / impedance) ** 2
     return float(math.sqrt(trapezoid(density, frequency)))
 
 
@@ -336,7 +336,6 @@ def main(argv=None):
 
         model = predict(ladder, buffer)
         transistor = lin.linearity(out, ladder.vref)
-        transistor_curve = lin.inl_by_code(out, ladder.vref)
         print(f"inl_lsb = {model.inl_lsb:.5f}")
         print(f"dnl_lsb = {model.dnl_lsb:.5f}")
         print(f"offset_lsb = {model.offset_lsb:.5f}")
@@ -348,12 +347,12 @@ def main(argv=None):
         print(f"transistor_inl_lsb = {transistor.inl_lsb:.5f}")
         print(f"transistor_dnl_lsb = {transistor.dnl_lsb:.5f}")
         print(f"inl_err_lsb = {abs(model.inl_lsb - transistor.inl_lsb):.5f}")
-        print(f"inl_code_err_lsb = {code_by_code_error(model.inl, transistor_curve):.5f}")
+        print(f"inl_code_err_lsb = {code_by_code_error(model.inl, transistor.inl):.5f}")
 
         # the same comparison with the ladder's mismatch left out and doubled, which must read worse
         for label, factor in (("zeroed", 0.0), ("doubled", 2.0)):
             scaled = predict(ladder.scaled_mismatch(factor), buffer)
-            print(f"inl_code_err_{label}_lsb = {code_by_code_error(scaled.inl, transistor_curve):.5f}")
+            print(f"inl_code_err_{label}_lsb = {code_by_code_error(scaled.inl, transistor.inl):.5f}")
 
         (directory / "model.json").write_text(json.dumps({
             "generated_by": "wesel/model_bench.py, from its own decks at this corner and sample",
