@@ -84,8 +84,8 @@ Rows of the project's own:
 | code after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
 | test gates on after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
 | model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | | 0.0022 LSB, fast_hot (model) | met |
-| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | 0.032 LSB, fast_hot | | met |
-| VREFH and VREFL switch resistance | at most 10 ohm | 6.8 ohm, slow_cold (VREFH) | | met |
+| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | | 0.032 LSB, fast_hot (model, ladder schematic) | met |
+| VREFH and VREFL switch resistance | at most 10 ohm | | 6.8 ohm, slow_cold (VREFH, ladder schematic) | met |
 
 (1) That run printed the pair's source-drain voltage (0.665 V) before lin subtracted pairsat's
 largest saturation voltage of 0.201 V.
