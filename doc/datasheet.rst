@@ -613,6 +613,10 @@ simulated or not bound:
 * The ladder's systematic INL without mismatch, 0.030 to 0.032 LSB, is above the 0.03 LSB that the
   architecture budgeted for it at tt and fast_hot. It is a budget, not a limit, and the total INL
   stays under 0.13 LSB against 1 LSB.
+* The unity-gain frequency at tt is 15.1 MHz on the extracted core, just above the architecture's
+  band of 10 to 15 MHz and not near 10 MHz. Cc is set by the 7 MHz floor at slow_cold, where the
+  buffer reaches 8.1 MHz, because its currents follow the bias branch, and the VDDA current there is
+  about 0.4 of typical (105.3 uA against 257.5 uA).
 * Offset and gain error are untrimmed and reported, not bound. The supply current is bound at tt
   only.
 * The flow's own LVS (make lvs) fails as installed and is not run. The flow's violations come from

@@ -201,7 +201,11 @@ commit 8f89080. The table gives each fix and the run that covers it. A run named
        fast_hot with 3.0 V (sim). Crossings: 62.5 deg at worst (ss_bcs_cold). Unity gain at code
        128 13.8 MHz at tt, 7.6 MHz at slow_cold. Core, extracted: 70.6 deg at worst.
        Extracted run: 71.2 deg at worst (fast_hot), 65.6 deg at fast_hot with 3.0 V, unity gain
-       15.1 MHz at tt and 8.1 MHz at slow_cold.
+       15.1 MHz at tt and 8.1 MHz at slow_cold. The unity-gain frequency at tt is therefore at the
+       top of the plan's band of 10 to 15 MHz, not near 10 MHz. The pair's current, and its gm with
+       it, follows the PPN branch, and slow_cold reaches only 0.54 of the tt figure in that run.
+       A Cc that set tt at 10 MHz would leave slow_cold near 5.4 MHz, below the 7 MHz that settling
+       and the 100 kHz rejection need, so Cc is set by the slow_cold floor.
    * - 2
      - Overshoot: the full-scale rise peaked at 1.616 V at slow_cold, above the core domain's
        1.32 V, because the output stage could not follow the first stage's slew.
