@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wesel.linearity import RecordError, inl_by_code
+from wesel.linearity import RecordError, linearity
 from wesel.model import (Buffer, Ladder, code_by_code_error, from_record, ladder_output,
                          output_resistance, predict, thermal_noise_vrms)
 
@@ -93,14 +93,14 @@ def test_missing_code_is_an_error():
     records = {code: code * LSB for code in range(256)}
     del records[100]
     with pytest.raises(RecordError):
-        inl_by_code(records, VREF)
+        linearity(records, VREF)
 
 
 @pytest.fixture(scope="module")
 def recorded():
     data = json.loads((CASES / "model_tt_sample_1.json").read_text())
     ladder_run, buffer, out = from_record(data)
-    return ladder_run, buffer, inl_by_code(out, VREF)
+    return ladder_run, buffer, linearity(out, VREF).inl
 
 
 def test_recorded_sample_agrees(recorded):

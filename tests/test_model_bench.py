@@ -1,7 +1,7 @@
 import pytest
 
-from wesel.model_bench import (BenchError, PROBE_CODES, ladder_from_probes, lin_circuit, read_values,
-                               static_circuit)
+from wesel.model_bench import (BenchError, PROBE_CODES, ladder_from_probes, lin_circuit, read_table,
+                               read_values, static_circuit)
 
 LADDER = "xdut.xloop.xladder"
 
@@ -43,6 +43,18 @@ def test_missing_operating_point_is_an_error():
 def test_garbled_value_is_an_error():
     with pytest.raises(BenchError):
         read_values("probe 85\nat_vrefh = 1.2.3")
+
+
+def test_garbled_table_line_is_an_error(tmp_path):
+    table = tmp_path / "impedance.dat"
+    rows = [f"{10 ** k:g} 9000 0 {10 ** k:g} 0.9 0" for k in range(4)]
+    table.write_text("\n".join(rows) + "\n")
+    assert read_table(table, 6).shape == (4, 6)
+
+    rows[2] = "1000 9000 nan? 1000 0.9 0"
+    table.write_text("\n".join(rows) + "\n")
+    with pytest.raises(BenchError, match="unreadable line"):
+        read_table(table, 6)
 
 
 def test_code_pulses_become_levels_of_code_value():

@@ -95,10 +95,6 @@ def linearity(records, vref, first=FIRST_CODE, last=LAST_CODE):
     )
 
 
-def inl_by_code(records, vref, first=FIRST_CODE, last=LAST_CODE):
-    return linearity(records, vref, first, last).inl
-
-
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("lin", "func"))

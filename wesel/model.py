@@ -119,8 +119,13 @@ def output_resistance(ladder, code):
     return np.linalg.solve(conductance, probe)[BITS - 1]
 
 
+def thermal_density(resistance, temperature_c):
+    """4kTR, in V^2/Hz."""
+    return 4 * BOLTZMANN * (temperature_c + 273.15) * resistance
+
+
 def thermal_noise_vrms(resistance, temperature_c, low_hz, high_hz):
-    return math.sqrt(4 * BOLTZMANN * (temperature_c + 273.15) * resistance * (high_hz - low_hz))
+    return math.sqrt(thermal_density(resistance, temperature_c) * (high_hz - low_hz))
 
 
 def predict(ladder, buffer=None):

@@ -13,8 +13,8 @@ import numpy as np
 from scipy.integrate import trapezoid
 
 from wesel import linearity as lin
-from wesel.model import (BITS, BOLTZMANN, Buffer, Ladder, code_by_code_error, output_resistance,
-                         predict, thermal_noise_vrms)
+from wesel.model import (BITS, Buffer, Ladder, code_by_code_error, output_resistance, predict,
+                         thermal_density, thermal_noise_vrms)
 
 LADDER = "xdut.xloop.xladder"
 PROBE_CODES = (85, 170)
@@ -247,7 +247,7 @@ def read_table(path, columns):
         try:
             rows.append([float(field) for field in fields])
         except ValueError:
-            continue
+            raise BenchError(f"unreadable line in {path.name}: {line!r}") from None
     table = np.array(rows)
     if table.ndim != 2 or table.shape[0] < 3 or table.shape[1] < columns:
         raise BenchError(f"{path.name} has too few rows or columns")
@@ -269,7 +269,7 @@ def ladder_noise_at_out(directory, temperature_c):
     frequency = table[:, 0]
     impedance = table[:, 1] + 1j * table[:, 2]
     out = table[:, 4] + 1j * table[:, 5]
-    density = 4 * BOLTZMANN * (temperature_c + 273.15) * impedance.real * np.abs(out / impedance) ** 2
+    density = thermal_density(impedance.real, temperature_c) * np.abs(out / impedance) ** 2
     return float(math.sqrt(trapezoid(density, frequency)))
 
 
