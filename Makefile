@@ -8,6 +8,7 @@ PYTHON ?= python3
 CELLS := wesel_ls wesel_ladder wesel_bias wesel_buffer wesel_testmux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/seq/wesel_seq.vvp
+TESTPATH_SEQUENCER := build/seq/wesel_seq_testpath.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds build/gds/wesel_core.gds
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
@@ -18,7 +19,7 @@ all: netlists rtl
 
 netlists: $(NETLISTS)
 
-rtl: $(SEQUENCER)
+rtl: $(SEQUENCER) $(TESTPATH_SEQUENCER)
 
 layout: $(LAYOUTS)
 
@@ -45,6 +46,14 @@ $(SEQUENCER): rtl/wesel_seq.sv
 	@mkdir -p $(dir $@)
 	echo '+timescale+1ns/1ns' > $(dir $@)timescale.cf
 	iverilog -g2012 -c $(dir $@)timescale.cf -o $@ $<
+
+# testpath judges only the readings after the entry, so its copy has a first precharge of 1000
+# clocks in place of 6000 and its entry ends 100 us sooner. the second precharge keeps its 300
+# clocks, so the buffered path still closes on an ATEST close to OUT
+$(TESTPATH_SEQUENCER): rtl/wesel_seq.sv
+	@mkdir -p $(dir $@)
+	echo '+timescale+1ns/1ns' > $(dir $@)timescale_testpath.cf
+	iverilog -g2012 -c $(dir $@)timescale_testpath.cf -Pwesel_seq.PRE1_CYCLES=1000 -o $@ $<
 
 test:
 	$(PYTHON) -m pip install -q -r requirements.txt
@@ -84,8 +93,11 @@ yield: all layout
 clean:
 	rm -rf build
 
-# the project's own measurements of LU.b and the wide-metal spacing rules on the drawn core
+# the project's own measurements of LU.b and the wide-metal spacing rules on the drawn core, and its
+# check that every port's labelled pieces are joined in metal, which LVS cannot see where both
+# pieces tap the substrate
 rules: $(LAYOUTS)
 	for gds in $(LAYOUTS); do \
 	  $(PYTHON) -m wesel.latchup $$gds && $(PYTHON) -m wesel.metal_spacing $$gds || exit 1; \
 	done
+	$(PYTHON) -m wesel.connectivity $(LAYOUTS)

@@ -3,7 +3,8 @@ vdda vdda 0 dc {vdd} ac 1
 vvssa vssa 0 0
 
 .include $ROOT/benches/core_fixture.inc
-xbuffer lad out out vb1 vb2 vdda vssa wesel_buffer
+* the lift is open away from code 0
+xbuffer lad out out vb1 vb2 vssa vdda vssa wesel_buffer
 .include $ROOT/benches/core_guesses.inc
 
 .control

@@ -3,7 +3,8 @@ vdda vdda 0 {vdd}
 vvssa vssa 0 0
 
 .include $ROOT/benches/core_fixture.inc
-xbuffer lad fb out vb1 vb2 vdda vssa wesel_buffer
+* the lift is open away from code 0
+xbuffer lad fb out vb1 vb2 vssa vdda vssa wesel_buffer
 
 * probe between the output and the buffer's inverting input
 vprobe out fb dc 0 ac 1

@@ -5,7 +5,8 @@ bvdda vdda 0 v = v(supply_level) * v(ramp)
 vvssa vssa 0 0
 
 .include $ROOT/benches/core_fixture.inc
-xbuffer lad out out vb1 vb2 vdda vssa wesel_buffer
+* the lift is open away from code 0
+xbuffer lad out out vb1 vb2 vssa vdda vssa wesel_buffer
 
 .control
 save v(out) v(vb1) v(vb2) v(vdda)

@@ -4,6 +4,7 @@ func: whole macro with its sequencer, normal-mode codes then strobed test-mode s
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code_bits.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation = "ivlng" delay = 25n sim_args = ["$ROOT/build/seq/wesel_seq.vvp"]
 
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog

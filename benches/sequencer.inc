@@ -1,10 +1,12 @@
-* sequencer RTL in Icarus, with the tester's clock and pins as digital events
+* sequencer RTL in Icarus, with the tester's clock and pins as digital events. Each deck names the
+* build in its own seq_rtl model, with a 25 ns output delay: d_cosim cuts the analog step back to an
+* output that lands inside it, and if that shorter step is then rejected ngspice backs up past
+* Icarus's time and stops on a time reversal, so the delay is kept above the largest step (20 ns)
 * its outputs leave through dac bridges with 5 ns edges into the std-cell drivers, so the level shifters
 * see real edges (1 ns bridge edges stopped the run with a time step too small in a shifter latch)
 .model seq_clock d_osc cntl_array = [-1 1] freq_array = [50meg 50meg] duty_cycle = 0.5
 .model seq_in adc_bridge in_low = 0.4 in_high = 0.8
 .model seq_out dac_bridge out_low = 0 out_high = {vddd} t_rise = 5n t_fall = 5n
-.model seq_rtl d_cosim simulation = "ivlng" sim_args = ["$ROOT/build/seq/wesel_seq.vvp"]
 aseq_in [rst_n_a k7 k6 k5 k4 k3 k2 k1 k0 test_en_a strobe_a sel_lad_a]
 + [rst_n q7 q6 q5 q4 q3 q2 q1 q0 test_en strobe sel_lad] seq_in
 aseq [clk rst_n q7 q6 q5 q4 q3 q2 q1 q0 test_en strobe sel_lad]

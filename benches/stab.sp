@@ -33,8 +33,10 @@ ve_lad e_lad 0 0
 .control
 set pm_worst = 360
 set pm_test_worst = 360
+set gain_margin_worst = 1e6
 set ugf_low = 1e6
 set ugf_mid = 1e6
+set failed = 0
 foreach path 0 1
   foreach code 3 128 252
     alterparam code_value = $code
@@ -50,17 +52,38 @@ foreach path 0 1
     let loop = -1 / (1 - 1 / (2 * ({$voltage_run}.i(vprobe) * v(out) - {$voltage_run}.v(out) * i(vprobe)) + {$voltage_run}.v(out) + i(vprobe)))
     let loop_db = db(loop)
     let loop_deg = 180 / pi * cph(loop)
+
+    * a measure that finds no crossing leaves these values, which void the run below
+    let ugf_hz = -1
+    let phase_deg = 0
+    let cross_hz = -1
+    let cross_db = 0
     meas ac ugf_hz when loop_db = 0 fall = 1
     meas ac phase_deg find loop_deg when loop_db = 0 fall = 1
+    meas ac cross_hz when loop_deg = -180 fall = 1
+    meas ac cross_db find loop_db when loop_deg = -180 fall = 1
     meas ac gain_1k_db find loop_db at = 1k
+    if ugf_hz < 0
+      echo "path $path code $code: the loop gain never falls through 0 dB"
+      set failed = 1
+    end
+    if cross_hz < 0
+      echo "path $path code $code: the loop phase never reaches -180 deg"
+      set failed = 1
+    end
     let margin = 180 + phase_deg
+    let gain_margin = -cross_db
     if $path = 0
       if $code = 128
         wrdata loop_128.dat loop_db loop_deg
       end
     end
     let ugf_mhz = ugf_hz / 1e6
-    echo "path $path code $code: unity gain $&ugf_mhz MHz, margin $&margin deg, loop gain $&gain_1k_db dB at 1 kHz"
+    let cross_mhz = cross_hz / 1e6
+    echo "path $path code $code: unity gain $&ugf_mhz MHz, margin $&margin deg, gain margin $&gain_margin dB at $&cross_mhz MHz, loop gain $&gain_1k_db dB at 1 kHz"
+    if gain_margin < $gain_margin_worst
+      set gain_margin_worst = "$&gain_margin"
+    end
     if $path = 0
       if ugf_mhz < $ugf_low
         set ugf_low = "$&ugf_mhz"
@@ -80,9 +103,14 @@ foreach path 0 1
     end
   end
 end
-echo "pm_deg = $pm_worst"
-echo "pm_test_deg = $pm_test_worst"
-echo "ugf_low_mhz = $ugf_low"
-echo "ugf_mid_mhz = $ugf_mid"
+if $failed = 1
+  echo "Error: a crossing measure failed, so stab prints no figure"
+else
+  echo "pm_deg = $pm_worst"
+  echo "pm_test_deg = $pm_test_worst"
+  echo "gain_margin_db = $gain_margin_worst"
+  echo "ugf_low_mhz = $ugf_low"
+  echo "ugf_mid_mhz = $ugf_mid"
+end
 .endc
 .end

@@ -21,6 +21,12 @@ ve_pre2 e_pre2 0 0
 ve_buf e_buf 0 0
 ve_lad e_lad 0 0
 
+* the code-0 decoder's stack nodes at code 128, which Newton does not find from zero
+.nodeset v(xdut.xloop.zero_high)=0 v(xdut.xloop.zero_low)={vddd} v(xdut.xloop.code_zero)=0
++ v(xdut.xloop.xzero.net4)={vddd} v(xdut.xloop.xzero.net2)=0 v(xdut.xloop.xzero_high.net3)=0
++ v(xdut.xloop.xzero_high.net2)=0 v(xdut.xloop.xzero_high.net1)=0 v(xdut.xloop.xzero_low.net3)={vddd}
++ v(xdut.xloop.xzero_low.net2)={vddd} v(xdut.xloop.xzero_low.net1)={vddd}
+
 .control
 save v(out) v(xdut.xloop.d7) v(xdut.xloop.d6) v(xdut.xloop.d5) v(xdut.xloop.d4) v(xdut.xloop.d3)
 + v(xdut.xloop.d2) v(xdut.xloop.d1) v(xdut.xloop.d0) v(xdut.xloop.en_pre1_hv) v(xdut.xloop.en_pre2_hv)

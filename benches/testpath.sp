@@ -4,32 +4,35 @@ testpath: both test paths through the sequencer into the pad and tester, codes 2
 .include $ROOT/benches/fixture.inc
 .include $ROOT/benches/code_bits.inc
 .include $ROOT/benches/sequencer.inc
+.model seq_rtl d_cosim simulation = "ivlng" delay = 25n sim_args = ["$ROOT/build/seq/wesel_seq_testpath.vvp"]
 
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
 
-* tester: load 252, enter test mode at 2 us (the buffered path closes near 128 us, and the sequencer
-* takes a path change from about 129 us on), then per code read the buffered path, switch to the
-* ladder path, read it and switch back. seven strobes wrap 252 to 3, and 125 more reach 128
+* tester: load 252, enter test mode at 2 us (the buffered path closes near 28 us, and the sequencer
+* takes a path change from about 29 us on), then per code read the buffered path, switch to the
+* ladder path, read it and switch back. seven strobes wrap 252 to 3. 128 is then loaded in normal
+* mode and test mode entered again, because 125 strobes from 3 took four fifths of the run's time.
+* the sequencer here has a first precharge of 1000 clocks, so each entry ends 100 us sooner than the
+* product's, whose full entry the entry bench judges
 vrst rst_n_a 0 pwl(0 0 100n 0 101n {vddd})
-vcode code 0 pwl(0 0 0.2u 0 0.201u 252)
-vtest test_en_a 0 pwl(0 0 2u 0 2.001u {vddd})
-vsel sel_lad_a 0 pwl(0 0 135u 0 135.001u {vddd} 142u {vddd} 142.001u 0 158u 0 158.001u {vddd}
-+ 165u {vddd} 165.001u 0 225u 0 225.001u {vddd})
-vwrap wrap 0 pulse(0 {vddd} 145u 1n 1n 0.4u 1u 7)
-vstep step 0 pulse(0 {vddd} 168u 1n 1n 0.2u 0.4u 125)
-bstrobe strobe_a 0 v = v(wrap) + v(step)
+vcode code 0 pwl(0 0 0.2u 0 0.201u 252 65.5u 252 65.501u 128)
+vtest test_en_a 0 pwl(0 0 2u 0 2.001u {vddd} 66u {vddd} 66.001u 0 68u 0 68.001u {vddd})
+vsel sel_lad_a 0 pwl(0 0 35u 0 35.001u {vddd} 42u {vddd} 42.001u 0 58u 0 58.001u {vddd}
++ 65u {vddd} 65.001u 0 101u 0 101.001u {vddd})
+vwrap wrap 0 pulse(0 {vddd} 45u 1n 1n 0.4u 1u 7)
+bstrobe strobe_a 0 v = v(wrap)
 
 .param code_value = 0 path_value = 0
 .include $ROOT/benches/guesses.inc
 
 .control
 save v(out) v(atest) v(xdut.xloop.lad) v(pad)
-tran 20n 232u
+tran 20n 108u
 let lsb = 1.2 / 256
 compose codes values 252 3 128
-compose buffer_times values 134u 157u 224u
-compose ladder_times values 141u 164u 231u
+compose buffer_times values 34u 57u 100u
+compose ladder_times values 41u 64u 107u
 let err_lsb = 0
 let lad_err_lsb = 0
 let route_kohm = 1e6

@@ -68,13 +68,11 @@ antennas=$(read_figure antenna_violations slow)
 setup=$(printf '%s\n' "$slow_setup" "$fast_setup" | sort -g | head -n 1)
 hold=$(printf '%s\n' "$slow_hold" "$fast_hold" | sort -g | head -n 1)
 
-# the router writes its report even when it is empty
-drc_report=$reports/5_route_drc.rpt
-if [[ ! -f $drc_report ]]; then
-  echo "flow: no detailed-route report" >&2
+# the detailed router's own count
+if ! drc=$(python3 "$root/flow/route_drc.py" "$work/logs/ihp-sg13g2/wesel_seq/base/5_2_route.json"); then
+  echo "flow: no routing violation count" >&2
   exit 1
 fi
-drc=$(grep -c '^ *violation type' "$drc_report" || true)
 
 echo "setup_slack_ns = $setup"
 echo "hold_slack_ns = $hold"

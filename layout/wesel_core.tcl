@@ -75,17 +75,23 @@ set bias_unit [magic::gencell_makecell sg13g2::sg13_hv_pmos w 4.4 l 2 nf 1 m 1 \
     topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
 set mirror_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 12 l 4 nf 1 m 1 \
     topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
-set driver_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 50 l 0.5 nf 1 m 1 \
+set driver_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 50 l 0.5 nf 2 m 1 \
     topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
-set zero_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 22 m 1 nx 1 bar 0 guard 0 doports 0]
+set switch_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 0.5 nf 1 m 1 \
+    topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set rest_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.8 l 0.5 nf 1 m 1 \
+    topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
+set zero_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 17 m 1 nx 1 bar 0 guard 0 doports 0]
 set level_resistor [magic::gencell_makecell sg13g2::rppd w 1 l 40 m 1 nx 1 bar 0 guard 0 doports 0]
 set miller_cap [magic::gencell_makecell sg13g2::cap_cmim w 44 l 44 doports 0]
 
-# offsets from a unit's centre, as the generator draws them: the centre of each source and drain
-# strip, the outer edge of those strips, and the inner edge of the gate contact head
-array set strip {pair 1.19 bias 1.19 mirror 2.19 driver 0.44}
-array set half {pair 1.32 bias 1.32 mirror 2.32 driver 0.57}
-array set head {pair 25.045 bias 2.245 mirror 6.045 driver 25.045}
+# offsets from a unit's centre, as the generator draws them: the centre of each outer source and
+# drain strip, the outer edge of those strips, and the inner edge of the gate contact head. The
+# driver's two fingers have their gates and contact heads at 0.44 either side of its middle strip
+array set strip {pair 1.19 bias 1.19 mirror 2.19 driver 0.88 switch 0.44 rest 0.44}
+array set half {pair 1.32 bias 1.32 mirror 2.32 driver 1.01 switch 0.57 rest 0.57}
+array set head {pair 25.045 bias 2.245 mirror 6.045 driver 25.045 switch 2.045 rest 0.945}
+set finger_offset 0.44
 
 # dummy shorted by one metal1 plate over drain, source and gate, running on to the ring
 proc dummy {kind x y ring_edge direction} {
@@ -131,12 +137,22 @@ tap nsc -1.1 193.9 -0.5 206.1
 tap nsc 140.5 193.9 141.1 206.1
 tap nsc -1.1 205.5 65.9 206.1
 tap nsc 74.1 205.5 141.1 206.1
-hbus metal2 $vdda_y -1.1 141.1 0.5
+hbus metal2 $vdda_y -4.1 141.1 0.5
 via1 -0.8 $vdda_y
 via1 140.8 $vdda_y
 hbus metal2 $source_y 3.0 137.0 0.5
 hbus metal2 $tail_y 49.0 81.5 0.5
-hbus metal2 $vb1_y 3.0 137.0 0.5
+hbus metal2 $vb1_y -5.3 137.0 0.5
+
+# M11 outside the ring, in the same well, with its drain on the rest trunk
+set x -5.0
+place $bias_unit $x $row_y
+rect nwell -7.6 193.3 -1.7 206.7
+via1 [expr {$x + $strip(bias)}] $vdda_y
+via1 [expr {$x - $strip(bias)}] $source_y
+gate $x [expr {$row_y + $head(bias)}] $vb1_y 1
+hbus metal2 $source_y -9.3 [expr {$x - $strip(bias) + 0.23}] 0.5
+via2 -9.0 $source_y
 pin vdda metal2 -1.1 [expr {$vdda_y - 0.25}] 1.5 [expr {$vdda_y + 0.25}]
 pin vb1 metal2 3.0 [expr {$vb1_y - 0.25}] 5.0 [expr {$vb1_y + 0.25}]
 
@@ -170,6 +186,14 @@ foreach x {30.0 110.0} {
     via2 $x $cascode_source_y
     via2 $x $source_y
 }
+
+# vb2 up to the bias cell, through the gaps of the cascode and source rows
+via2 75.0 $vb2_y
+vbus metal3 75.0 [expr {$vb2_y - 0.5}] 192.8 1.0
+hbus metal3 192.3 72.0 75.5 1.0
+vbus metal3 72.5 191.8 220.5 1.0
+rect metal2 70.94 219.6 73.0 220.4
+via2 72.5 220.0
 
 # input pair, ABBA over BAAB with end dummies, in one well on vdda
 set pair_x 57.5
@@ -208,7 +232,7 @@ foreach row $rows {
     hbus metal2 $inp_bus 45.0 97.7 0.6
     via2 49.5 $tail_bus
     via2 90.5 $mirror_bus
-    via2 92.5 $stage_bus
+    via2 95.0 $stage_bus
     via2 47.5 $inn_bus
     via2 45.5 $inp_bus
 }
@@ -258,12 +282,14 @@ ring psc 46.5 25.9 89.1 45.1 0.6
 hbus metal2 $vssa_bus 46.5 82.7 0.8
 via1 46.8 $vssa_bus
 hbus metal2 $diode_bus 42.6 80.6 0.8
-hbus metal2 $stage_bus 65.5 93.0 0.8
+hbus metal2 $stage_bus 65.5 95.5 0.8
 hbus metal2 $gate_bus 42.6 91.0 0.8
-vbus metal3 90.5 42.0 140.5 1.0
-vbus metal3 92.5 6.5 128.5 1.0
+# every trunk over the pair runs in a gap between units and past both rows, so that A and B see
+# the same metal
+vbus metal3 90.5 42.0 173.0 1.0
+vbus metal3 95.0 6.5 173.0 1.0
 via2 90.5 $gate_bus
-via2 92.5 $stage_bus
+via2 95.0 $stage_bus
 
 # level-shift resistor in the mirror's diode, left of the mirror
 place $level_resistor 40.0 35.0
@@ -272,43 +298,80 @@ vbus metal2 43.0 $gate_bus 55.65 0.8
 rect metal2 39.6 14.35 43.4 15.15
 vbus metal2 43.0 14.35 $diode_bus 0.8
 
-# driver, three groups of ten units between substrate tap columns
+# driver, three groups of five two-finger units between substrate tap columns, each unit with its
+# drain in the middle strip and its sources outside
 set y -20.0
 set stage_bus 7.0
 set out_buses {-5.0 -15.0}
 set vssa_buses {-25.0 -35.0}
-set taps {0.0 29.2 58.4 87.6}
+set taps {0.0 19.6 39.2 58.8}
 foreach tap $taps {
     tap psc [expr {$tap - 0.3}] -46.5 [expr {$tap + 0.3}] 10.0
     foreach bus $vssa_buses {
         via1 $tap $bus
     }
 }
-ring psc -0.3 -47.1 87.9 10.6 0.6
+ring psc -0.3 -47.1 59.1 10.6 0.6
 foreach tap [lrange $taps 0 2] {
-    for {set j 0} {$j < 10} {incr j} {
-        set x [expr {$tap + 2.0 + 2.8 * $j}]
+    for {set j 0} {$j < 5} {incr j} {
+        set x [expr {$tap + 2.44 + 3.68 * $j}]
         place $driver_unit $x $y
         foreach bus $vssa_buses {
             via1 [expr {$x - $strip(driver)}] $bus
-        }
-        foreach bus $out_buses {
             via1 [expr {$x + $strip(driver)}] $bus
         }
-        gate $x [expr {$y + $head(driver)}] $stage_bus 1
+        foreach bus $out_buses {
+            via1 $x $bus
+        }
+        gate [expr {$x - $finger_offset}] [expr {$y + $head(driver)}] $stage_bus 1
+        gate [expr {$x + $finger_offset}] [expr {$y + $head(driver)}] $stage_bus 1
     }
 }
 foreach bus $vssa_buses {
-    hbus metal2 $bus -0.3 87.9 0.8
+    hbus metal2 $bus -0.3 59.1 0.8
 }
 hbus metal2 [lindex $out_buses 0] 2.0 86.4 0.8
 hbus metal2 [lindex $out_buses 1] 2.0 96.0 0.8
-hbus metal2 $stage_bus 1.5 103.6 0.8
-via2 92.5 $stage_bus
+hbus metal2 $stage_bus -6.7 103.6 0.8
+via2 95.0 $stage_bus
 pin vssa metal2 -0.3 [expr {[lindex $vssa_buses 1] - 0.4}] 1.7 [expr {[lindex $vssa_buses 1] + 0.4}]
 
+# gate lift, M9 (switch) and M10 (diode) left of the driver ring, which ties their substrate
+set y 3.0
+set rest_bus 5.5
+set x -6.0
+place $switch_unit $x $y v
+vbus metal1 [expr {$x - $strip(switch)}] 4.8 [expr {$stage_bus + 0.2}] 0.26
+via1 [expr {$x - $strip(switch)}] $stage_bus
+vbus metal1 [expr {$x + $strip(switch)}] 4.8 [expr {$rest_bus + 0.2}] 0.26
+via1 [expr {$x + $strip(switch)}] $rest_bus
+gate $x [expr {$y - $head(switch)}] -1.5 -1
+hbus metal2 -1.5 -12.5 [expr {$x + 0.25}] 0.5
+pin lift metal2 -12.5 -1.75 -11.5 -1.25
+
+set x -3.0
+place $rest_unit $x $y
+via1 [expr {$x - $strip(rest)}] 2.9
+vbus metal2 [expr {$x - $strip(rest)}] 2.77 $rest_bus 0.3
+gate $x [expr {$y + $head(rest)}] $rest_bus 1
+rect metal1 [expr {$x + 0.31}] 2.6 0.0 3.2
+hbus metal2 $rest_bus -9.3 [expr {$x + 0.15}] 0.5
+via2 -9.0 $rest_bus
+vbus metal3 -9.0 [expr {$rest_bus - 0.5}] [expr {$source_y + 0.5}] 1.0
+
+# vssa up the left edge to the bias cell's ring. Both cells tap the substrate, so Magic would merge
+# the two grounds and LVS would pass without this metal
+hbus metal2 [lindex $vssa_buses 0] -11.5 -0.3 0.8
+via2 -11.0 [lindex $vssa_buses 0]
+vbus metal3 -11.0 [expr {[lindex $vssa_buses 0] - 0.5}] 231.0 1.0
+hbus metal3 230.5 -11.5 64.8 1.0
+rect metal1 63.8 230.0 64.8 231.0
+rect metal2 63.8 230.0 64.8 231.0
+via1 64.3 230.5
+via2 64.3 230.5
+
 # mirror ring to the driver ring
-rect metal1 60.0 10.0 62.0 26.5
+rect metal1 56.0 10.0 58.0 26.5
 
 # output trunk from the cascode drains to the driver drains
 vbus metal3 85.0 -15.5 185.2 1.0
@@ -319,12 +382,12 @@ foreach bus $out_buses {
 pin out metal3 84.5 100.0 85.5 102.0
 
 # Rz and Cc beside the driver, Cc with its top plate on stage
-place $zero_resistor 95.0 -26.24
+place $zero_resistor 95.0 -23.74
 place $miller_cap 120.0 -20.0
-rect metal2 94.6 -37.88 99.2 -37.08
-rect metal5 97.6 -38.3 100.0 -36.7
+rect metal2 94.6 -32.88 99.2 -32.08
+rect metal5 97.6 -33.3 100.0 -31.7
 foreach layer {via4 via3 via2} {
-    rect $layer 97.6 -38.3 99.2 -36.7
+    rect $layer 97.6 -33.3 99.2 -31.7
 }
 rect metal6 101.7 -0.2 103.9 8.1
 rect metal5 101.7 5.9 103.9 8.1

@@ -21,9 +21,15 @@ xls_pre2 en_pre2 en_pre2_hv en_pre2_hvb vdda vddd vssa vssd wesel_ls
 xls_buf en_buf en_buf_hv en_buf_hvb vdda vddd vssa vssd wesel_ls
 xls_lad en_lad en_lad_hv en_lad_hvb vdda vddd vssa vssd wesel_ls
 
+* code 0 flag for the buffer's lift, decoded from the same bits and shifted like them
+xzero_high zero_high dac7 dac6 dac5 dac4 vddd vssd sg13g2_nor4_1
+xzero_low zero_low dac3 dac2 dac1 dac0 vddd vssd sg13g2_nor4_1
+xzero code_zero zero_high zero_low vddd vssd sg13g2_and2_1
+xls_lift code_zero lift lift_b vdda vddd vssa vssd wesel_ls
+
 xladder d7 d6 d5 d4 d3 d2 d1 d0 db7 db6 db5 db4 db3 db2 db1 db0 vrefh vrefl lad vdda vssa wesel_ladder
 xbias vb1 vb2 vdda vssa wesel_bias
-xbuffer lad fb out vb1 vb2 vdda vssa wesel_buffer
+xbuffer lad fb out vb1 vb2 lift vdda vssa wesel_buffer
 xmux out lad atest en_pre1_hv en_pre1_hvb en_pre2_hv en_pre2_hvb en_buf_hv en_buf_hvb en_lad_hv en_lad_hvb vdda vssa wesel_testmux
 
 * switch gate lines, 150 um each
@@ -54,10 +60,12 @@ xcw_en_bufb en_buf_hvb vssa cparasitic c=25f
 xcw_en_lad en_lad_hv vssa cparasitic c=25f
 xcw_en_ladb en_lad_hvb vssa cparasitic c=25f
 
+* lift line from the shifter row to the buffer, 200 um
+xcw_lift lift vssa cparasitic c=20f
+
 * analog nets
 xcw_lad lad vssa cparasitic c=20f
-* vb1 is wired inside the drawn core, vb2 joins its two cells at this level
-xcw_vb2 vb2 vssa cparasitic c=10f
+* vb1 and vb2 are wired inside the drawn core
 xcw_out out vssa cparasitic c=30f
 xcw_atest atest vssa cparasitic c=20f
 .ends

@@ -86,7 +86,8 @@ def test_tie_inside_nwell_does_not_count(tmp_path, capsys):
     assert (status, figure(lines)) == (1, 1)
 
 
-def test_tie_in_a_subcell_counts(tmp_path, capsys):
+@pytest.mark.parametrize("offset, violations", [(15, 0), (25, 1)])
+def test_tie_in_a_subcell_counts_where_it_is_placed(tmp_path, capsys, offset, violations):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell("TOP")
@@ -95,11 +96,11 @@ def test_tie_in_a_subcell_counts(tmp_path, capsys):
         child.shapes(layout.layer(*layer)).insert(db.DBox(*box))
     for layer, box in nplus(0):
         top.shapes(layout.layer(*layer)).insert(db.DBox(*box))
-    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(15, 0)))
+    top.insert(db.DCellInstArray(child.cell_index(), db.DTrans(db.DVector(offset, 0))))
     path = tmp_path / "tree.gds"
     layout.write(str(path))
     status, lines, _ = run(capsys, path)
-    assert (status, figure(lines)) == (0, 0)
+    assert (status, figure(lines)) == (int(violations > 0), violations)
 
 
 def test_no_activ_is_an_error(tmp_path, capsys):

@@ -85,6 +85,31 @@ def test_endpoint_error_on_a_few_codes():
     assert endpoint_error(records, VREF) == pytest.approx(0.4, abs=1e-9)
 
 
+FUNC_CODES = (3, 252, 17, 64, 100, 160, 200, 240, 124, 125, 126, 127, 128, 129, 130, 131, 132)
+
+
+def func_records(errors):
+    return {code: (code + errors.get(code, 0.0)) * LSB for code in FUNC_CODES}
+
+
+# worst error negative or positive, at a low or a high code, with the other sign smaller
+@pytest.mark.parametrize("errors, worst", [
+    ({17: -0.7, 64: 0.2, 240: 0.4, 131: -0.1}, "0.70000"),
+    ({17: 0.7, 64: -0.2, 240: -0.4, 131: 0.1}, "0.70000"),
+    ({17: 0.4, 128: -0.2, 200: 0.1, 240: -0.6}, "0.60000"),
+    ({17: -0.4, 128: 0.2, 200: -0.1, 240: 0.6}, "0.60000"),
+])
+@pytest.mark.parametrize("order", ["forward", "reversed"])
+def test_func_error_is_the_worst_magnitude(tmp_path, capsys, errors, worst, order):
+    text = lines(func_records(errors))
+    if order == "reversed":
+        text.reverse()
+    (tmp_path / "func.dat").write_text("".join(text))
+    assert main(["func", str(tmp_path / "func.dat")]) == 0
+    assert capsys.readouterr().out == f"err_lsb = {worst}\n"
+    assert endpoint_error(read_records(text), VREF) == pytest.approx(float(worst), abs=1e-6)
+
+
 def test_endpoint_error_needs_both_ends():
     with pytest.raises(RecordError, match="252"):
         endpoint_error({3: 3 * LSB, 128: 128 * LSB}, VREF)

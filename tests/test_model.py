@@ -52,10 +52,23 @@ def test_msb_unit_off_gives_known_step(extra):
 
 
 def test_reference_source_lowers_full_scale():
+    # At code 255 every bit leg sits on VREFH and only the terminating leg returns to VREFL. Folded
+    # from the top, leg 7 and arm 6 make 3R, each node below adds its 2R leg in parallel and the next
+    # arm in series, and node 0 ends with the 2R terminating leg in series. That leaves 3R * 65536/65535
+    # between the rails (27.0004 kohm for R = 9 kohm, switches ideal). VREFH sags and VREFL lifts by
+    # 2 ohm times the current, and lad follows them by 255/256 and 1/256, so it drops by
+    # 2 * 254/256 * 44.44 uA.
+    between_rails = 3 * UNIT * 65536 / 65535
+    current = VREF / (between_rails + 2 * 2.0)
+    drop = 2.0 * current * 254 / 256
+    assert drop == pytest.approx(88.2e-6, rel=1e-3)
+
     stiff = ladder_output(ladder(source=1e-9), [255])[0]
     soft = ladder_output(ladder(source=2.0), [255])[0]
-    assert stiff - soft > 0
-    assert stiff - soft < 0.3e-3
+
+    # The return on VREFL is worth only 0.4% of the drop at this code, so the check is held to 0.1%
+    # to see it left out.
+    assert stiff - soft == pytest.approx(drop, rel=1e-3)
 
 
 def test_buffer_offset_moves_offset_only():

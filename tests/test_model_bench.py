@@ -1,7 +1,8 @@
 import pytest
 
-from wesel.model_bench import (BenchError, PROBE_CODES, ladder_from_probes, lin_circuit, read_table,
-                               read_values, static_circuit)
+from wesel.model import Ladder
+from wesel.model_bench import (BenchError, PROBE_CODES, ladder_from_probes, lin_circuit, print_ladder,
+                               read_table, read_values, static_circuit)
 
 LADDER = "xdut.xloop.xladder"
 
@@ -27,6 +28,22 @@ def test_switches_from_leg_voltages():
     assert ladder.switch_high[:8] == pytest.approx([6.0] * 8)
     assert ladder.switch_low == pytest.approx([6.0] * 9)
     assert ladder.units() == pytest.approx([9000.0] * 25)
+
+
+# the terminating leg's high switch never closes, so only its low switch counts
+@pytest.mark.parametrize("high, low, worst_high, worst_low", [
+    ([4, 12, 7, 5, 6, 3, 8, 9, 50], [5, 11, 6, 4, 7, 3, 6, 5, 2], "12.000", "11.000"),
+    ([9, 8, 3, 6, 5, 7, 12, 4, 50], [2, 5, 6, 3, 7, 4, 6, 11, 5], "12.000", "11.000"),
+    ([4, 12, 7, 5, 6, 3, 8, 9, 1], [5, 11, 6, 4, 7, 3, 6, 5, 20], "12.000", "20.000"),
+    ([9, 8, 3, 6, 5, 7, 12, 4, 1], [5, 6, 3, 7, 4, 6, 11, 5, 20], "12.000", "20.000"),
+])
+def test_printed_switch_is_the_largest(capsys, high, low, worst_high, worst_low):
+    ladder = Ladder([9000.0] * 9, [9000.0] * 9, [9000.0] * 7, [float(value) for value in high],
+                    [float(value) for value in low])
+    print_ladder(ladder)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert printed["switch_high_ohm"] == worst_high
+    assert printed["switch_low_ohm"] == worst_low
 
 
 def test_missing_unit_is_an_error():

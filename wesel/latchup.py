@@ -16,13 +16,22 @@ NWELL = (31, 0)
 PWELL_BLOCK = (46, 21)
 
 GDS_HEADER = b"\x00\x06\x00\x02"
+METAL_LAYERS = {
+    "Metal1": (8, 0),
+    "Metal2": (10, 0),
+    "Metal3": (30, 0),
+    "Metal4": (50, 0),
+    "Metal5": (67, 0),
+    "TopMetal1": (126, 0),
+    "TopMetal2": (134, 0),
+}
 
 
 class LayoutError(ValueError):
     pass
 
 
-def load_cell(path, name=None):
+def read_layout(path):
     try:
         with open(path, "rb") as handle:
             header = handle.read(4)
@@ -36,7 +45,11 @@ def load_cell(path, name=None):
         layout.read(path)
     except RuntimeError as error:
         raise LayoutError(f"{path}: unreadable GDS ({error})") from None
+    return layout
 
+
+def load_cell(path, name=None):
+    layout = read_layout(path)
     if name is not None:
         cell = layout.cell(name)
         if cell is None:

@@ -5,16 +5,10 @@ import sys
 
 import klayout.db as db
 
-from wesel.latchup import LayoutError, flat_region, load_cell
+from wesel.latchup import METAL_LAYERS, LayoutError, flat_region, load_cell
 
-METALS = {
-    "Metal1": (8, 0),
-    "Metal2": (10, 0),
-    "Metal3": (30, 0),
-    "Metal4": (50, 0),
-    "Metal5": (67, 0),
-    "TopMetal2": (134, 0),
-}
+# TopMetal1 has no wide-line spacing rule of its own here
+METALS = {name: layer for name, layer in METAL_LAYERS.items() if name != "TopMetal1"}
 IND = (27, 0)
 
 # rule, metal, line wider than (um), parallel run above (um), least space (um)

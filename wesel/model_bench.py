@@ -109,7 +109,8 @@ def probe_deck(head, circuit, code):
 
 
 def transient_deck(head, circuit, control):
-    """lin's own deck, which also reads the legs at the probe codes and lad at every code."""
+    """lin's own deck, which also reads the legs at the probe codes and lad at every code, at the end of
+    each of lin's holds."""
     nodes = " ".join(vector for vector in node_names().values() if "xladder" in vector)
     control, count = re.subn(r"(?m)^tran ", f"save {nodes}\ntran ", control, count=1)
     body, _, tail = control.rpartition(".endc")
@@ -117,15 +118,14 @@ def transient_deck(head, circuit, control):
         raise BenchError("lin's control section has no single tran or no closing .endc")
     lines = ["echo units"] + printed(unit_keys())
     for code in PROBE_CODES:
-        at_time = f"{code + 0.98:g}u"
-        lines.append(f"echo probe {code}")
-        lines += [f"meas tran {name} find {vector} at = {at_time}" for name, vector in node_names().items()]
+        lines += [f"echo probe {code}", f"let at_time = {code + 0.98:g} * hold"]
+        lines += [f"meas tran {name} find {vector} at = $&at_time" for name, vector in node_names().items()]
         lines += printed(list(node_names()))
     lines += [
         'echo "# code lad" > lad.dat',
         "let code = 0",
         "while code < 256",
-        "  let at_time = (code + 0.98) * 1u",
+        "  let at_time = (code + 0.98) * hold",
         "  meas tran lad_value find v(xdut.xloop.lad) at = $&at_time",
         '  echo "$&code $&lad_value" >> lad.dat',
         "  let code = code + 1",

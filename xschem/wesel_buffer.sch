@@ -14,7 +14,8 @@ N -300 300 120 300 {lab=vssa}
 N 120 300 150 300 {lab=vssa}
 N 150 300 320 300 {lab=vssa}
 N 320 300 350 300 {lab=vssa}
-N 350 300 820 300 {lab=vssa}
+N 350 300 490 300 {lab=vssa}
+N 490 300 820 300 {lab=vssa}
 N 820 300 850 300 {lab=vssa}
 N -300 -430 160 -430 {lab=vb1}
 N 160 -430 180 -430 {lab=vb1}
@@ -58,7 +59,8 @@ N 320 0 320 170 {lab=stage}
 N 320 230 320 300 {lab=vssa}
 N 320 200 350 200 {lab=vssa}
 N 350 200 350 300 {lab=vssa}
-N 320 0 560 0 {lab=stage}
+N 320 0 460 0 {lab=stage}
+N 460 0 560 0 {lab=stage}
 N 560 0 740 0 {lab=stage}
 N 740 0 740 200 {lab=stage}
 N 740 200 780 200 {lab=stage}
@@ -82,6 +84,25 @@ N 820 -50 1100 -50 {lab=out}
 N 820 230 820 300 {lab=vssa}
 N 820 200 850 200 {lab=vssa}
 N 850 200 850 300 {lab=vssa}
+N 460 390 460 0 {lab=stage}
+N -300 420 420 420 {lab=lift}
+N 460 450 460 480 {lab=rest}
+N 460 480 460 500 {lab=rest}
+N 420 530 420 480 {lab=rest}
+N 420 480 460 480 {lab=rest}
+N 420 580 420 530 {lab=rest}
+N 640 580 420 580 {lab=rest}
+N 640 510 640 580 {lab=rest}
+N 460 420 490 420 {lab=vssa}
+N 460 530 490 530 {lab=vssa}
+N 460 560 490 560 {lab=vssa}
+N 490 300 490 420 {lab=vssa}
+N 490 420 490 530 {lab=vssa}
+N 490 530 490 560 {lab=vssa}
+N 580 480 600 480 {lab=vb1}
+N 640 450 670 450 {lab=vdda}
+N 670 450 670 480 {lab=vdda}
+N 640 480 670 480 {lab=vdda}
 C {ipin.sym} -300 -220 0 0 {name=p1 lab=inp}
 C {ipin.sym} -300 -300 0 0 {name=p2 lab=inn}
 C {opin.sym} 1100 -50 0 0 {name=p3 lab=out}
@@ -147,15 +168,43 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_hv_nmos.sym} 800 200 0 0 {name=M8
 l=0.5u
-w=50u
-ng=1
-m=30
+w=100u
+ng=2
+m=15
 model=sg13_hv_nmos
+spiceprefix=X
+}
+C {ipin.sym} -300 420 0 0 {name=p8 lab=lift}
+C {lab_pin.sym} 580 480 0 0 {name=l7 lab=vb1}
+C {lab_pin.sym} 670 450 0 1 {name=l8 lab=vdda}
+C {lab_wire.sym} 530 580 0 0 {name=l9 lab=rest}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 420 0 0 {name=M9
+l=0.5u
+w=4u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_nmos.sym} 440 530 0 0 {name=M10
+l=0.5u
+w=1.8u
+ng=1
+m=1
+model=sg13_hv_nmos
+spiceprefix=X
+}
+C {sg13g2_pr/sg13_hv_pmos.sym} 620 480 0 0 {name=M11
+l=2u
+w=4.4u
+ng=1
+m=1
+model=sg13_hv_pmos
 spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 660 60 0 0 {name=R1
 w=2e-6
-l=22e-6
+l=17e-6
 b=0
 m=1
 body=vssa
@@ -195,6 +244,13 @@ T {mirror output, matched to M4} 360 230 0 0 0.2 0.2 {}
 T {output source, twenty units, five times the tail, so that the output stage outruns
 the first stage's slew into 5 pF and the driver gate never collapses} 870 -460 0 0 0.2 0.2 {}
 T {cascode, twenty M2 units, holds M6 at the bias unit's Vsd} 870 -330 0 0 0.2 0.2 {}
-T {driver, wide and short to stay in weak inversion at code 3 and fast_hot} 870 230 0 0 0.2 0.2 {}
-T {Rz about 3 kohm, puts the zero in the left half plane near 2x unity gain} 690 50 0 0 0.2 0.2 {}
+T {driver, wide and short to stay in weak inversion at code 3 and fast_hot, two fingers a unit
+so that each unit's drain strip is shared and OUT sees half the drain junction} 870 230 0 0 0.2 0.2 {}
+T {Rz about 2.3 kohm: the zero stays in the left half plane near 2x unity gain, and the
+loop gain where it flattens above the zero stays 12 dB under 0 dB at fast_hot} 690 50 0 0 0.2 0.2 {}
 T {Cc 2.9 pF for the wider pair, unity gain 13.8 MHz at tt and 7.6 MHz at slow_cold, where the bias current falls to 0.4x} 380 140 0 0 0.2 0.2 {}
+T {rest switch, closed at code 0 only, so that the fitted codes never see the rest level} 100 380 0 0 0.2 0.2 {}
+T {rest level, a driver-length diode on one bias unit: at code 0 it holds the driver's gate
+near 0.84 V at every corner, so OUT rests 2.5 to 3.2 mV above VREFL, below code 1,
+and the loop never winds the gate up} 100 600 0 0 0.2 0.2 {}
+T {one bias unit} 690 500 0 0 0.2 0.2 {}

@@ -7,7 +7,7 @@ G {}
 V {}
 S {}
 E {}
-B 4 -80 -20 80 140 {}
+B 4 -80 -20 80 160 {}
 L 4 -100 0 -80 0 {}
 B 5 -102.5 -2.5 -97.5 2.5 {name=inp dir=in}
 T {inp} -75 -6 0 0 0.15 0.15 {}
@@ -24,10 +24,13 @@ L 4 -100 80 -80 80 {}
 B 5 -102.5 77.5 -97.5 82.5 {name=vb2 dir=inout}
 T {vb2} -75 74 0 0 0.15 0.15 {}
 L 4 -100 100 -80 100 {}
-B 5 -102.5 97.5 -97.5 102.5 {name=vdda dir=inout}
-T {vdda} -75 94 0 0 0.15 0.15 {}
+B 5 -102.5 97.5 -97.5 102.5 {name=lift dir=in}
+T {lift} -75 94 0 0 0.15 0.15 {}
 L 4 -100 120 -80 120 {}
-B 5 -102.5 117.5 -97.5 122.5 {name=vssa dir=inout}
-T {vssa} -75 114 0 0 0.15 0.15 {}
+B 5 -102.5 117.5 -97.5 122.5 {name=vdda dir=inout}
+T {vdda} -75 114 0 0 0.15 0.15 {}
+L 4 -100 140 -80 140 {}
+B 5 -102.5 137.5 -97.5 142.5 {name=vssa dir=inout}
+T {vssa} -75 134 0 0 0.15 0.15 {}
 T {@symname} -40 -40 0 0 0.2 0.2 {}
 T {@name} -40 -60 0 0 0.2 0.2 {}

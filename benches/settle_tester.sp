@@ -1,0 +1,27 @@
+settle_tester: the settle bench's steps read at ATEST on the buffered test path, into the pad and tester
+.include $ROOT/spice/wesel_analog.spice
+.include $ROOT/benches/supplies.inc
+.include $ROOT/benches/fixture.inc
+
+xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
++ vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
+
+.include $ROOT/benches/settle_codes.inc
+ve_pre1 e_pre1 0 0
+ve_pre2 e_pre2 0 0
+* the buffered path is closed from the start, as after a test entry
+ve_buf e_buf 0 {vddd}
+ve_lad e_lad 0 0
+.param code_value = 0 path_value = 1
+.include $ROOT/benches/guesses.inc
+
+* each hold ends 3 us after its edge, and wesel.settle takes the final level there only where ATEST
+* has stopped moving over the last microsecond
+.control
+save v(atest) v(c7) v(c6) v(c1) v(c0)
+tran 5n 26u
+set wr_singlescale
+set wr_vecnames
+wrdata settle.dat v(atest) v(c7) v(c6) v(c1) v(c0)
+.endc
+.end

@@ -1,0 +1,13 @@
+Settle read the final level before OUT had settled
+==================================================
+
+settle took the final level of each edge 4.95 us after it and measured the settling time against
+that level. After the fall into code 0, OUT was still creeping down (see "Driver gate wound up at
+code 0"), so the level read was 0.1 mV above where OUT ended and the fall was reported to settle in
+714 ns at slow_cold, where it needed 810 ns.
+
+Fix: the deck only writes the waveform, and wesel.settle finds each code edge from the bit sources,
+takes the final level at the end of its 3 us hold and voids the run when OUT moves by more than
+0.05 LSB over the last microsecond of any hold. The bench also steps 0 to 1, 1 to 0, 0 to 3, 3 to 0,
+0 to 127 and 127 to 128, and prints settle_code0_ns and settle_fine_ns beside settle_ns. The old
+circuit voids this bench at slow_cold (0.069 LSB over the last microsecond after 255 to 0).

@@ -13,6 +13,14 @@ the branch's devices, so every buffer current follows the bias current over the 
 alone is not a replica. It is wide and short so that it stays in weak inversion while it sinks the
 whole output-stage current at code 3.
 
+At code 0 OUT cannot follow the ladder to 0 V, because the driver would have to sink the whole
+output-stage current at a few hundred microvolts, and the loop would wind the driver's gate up to
+about 1.1 V. A switch closed only at code 0 ties the driver's gate to a rest level instead, a
+driver-length diode on one bias unit, so OUT rests about 3 mV above VREFL, below code 1, and every
+step out of code 0 starts from a gate near its code-1 level. The switch is driven by a code-0 flag
+that two NOR4 and an AND2 from the kit's standard cells decode from the dac bits, through a
+thirteenth level shifter. The fitted codes never see the switch.
+
 ## Block diagram
 
 ```
@@ -110,16 +118,19 @@ On a machine with the tools below, these targets build and run everything:
 make func       # builds netlists and the sequencer, runs the whole macro at tt, prints code and V(OUT)
 make test       # installs the Python packages, runs the tests of the extractor, model and rule scripts
 make layout     # draws the core in Magic, writes build/gds/wesel_bias.gds, wesel_buffer.gds, wesel_core.gds
-make rules      # the project's own LU.b and wide-metal spacing measurements on those three files
+make rules      # the project's own LU.b and wide-metal spacing measurements and metal-connectivity check
+                # on those three files
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes)
 make mismatch   # lin with 30 mismatch samples a corner on seed 7 (outside CI, about two hours on 2 cores)
 make yield      # the model bench at every corner, then INL and DNL yield over 1000 drawn ladders a corner
 ```
 
 `bash .ci/run` is the continuous-integration job. It runs `make test`, builds the netlists, the
-sequencer and the layout, runs the rule scripts, runs `signoff run` whole on signoff/wesel.toml
-(the macro) and signoff/wesel_core.toml (the drawn core alone), prints signoff/pending and its own
-running time. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
+sequencer and the layout, runs the rule scripts and the connectivity check, runs `signoff run` whole
+on signoff/wesel.toml (the macro) and signoff/wesel_core.toml (the drawn core alone), and prints each
+configuration's wall time and CPU seconds (user plus system time of every child process), their
+total, signoff/pending and its own running time. The simulations of every configuration together
+are budgeted at about 12,000 core-seconds, of which Wesel and its core may take 9,000. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
 bench flow, and its ORFS steps took 98 s on two cores in the datasheet run.
 
 | tool | use |
@@ -144,7 +155,7 @@ bench flow, and its ORFS steps took 98 s on two cores in the datasheet run.
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
 | benches/ | ngspice decks, one a figure group, and their shared fixture; the sequencer's Icarus testbench in benches/seq/ |
-| wesel/ | the linearity extractor, the error and noise model with its bench and yield script, and the two rule scripts (LU.b, wide-metal spacing) |
+| wesel/ | the linearity and settling extractors, the error and noise model with its bench and yield script, the two rule scripts (LU.b, wide-metal spacing) and the metal-connectivity check |
 | signoff/ | the sign-off configurations of the macro and the drawn core, the locked limits and the pending list |
 | crossings/ | the configuration of the passive crossings, outside CI |
 | tests/ | pytest cases, their recorded inputs in tests/cases/, and the planted faults in tests/faults/ |
