@@ -15,11 +15,11 @@ ve_lad e_lad 0 0
 .param code_value = 0 path_value = 1
 .include $ROOT/benches/guesses.inc
 
-* each hold ends 3 us after its edge, and wesel.settle takes the final level there only where ATEST
+* wesel.settle takes the final level at the end of each hold, only where ATEST
 * has stopped moving over the last microsecond
 .control
 save v(atest) v(c7) v(c6) v(c1) v(c0)
-tran 5n 26u
+tran 5n 34u
 set wr_singlescale
 set wr_vecnames
 wrdata settle.dat v(atest) v(c7) v(c6) v(c1) v(c0)

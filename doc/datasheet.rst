@@ -73,6 +73,12 @@ buffer's input pair is a PMOS pair, so OUT follows lad from 0 V. At codes below 
 driver leaves saturation, which is why linearity is specified over codes 3 to 252 with an endpoint
 fit.
 
+At code 0 OUT does not follow lad to 0 V. A switch, closed by a code-0 flag that is decoded from the
+code bits and shifted like them, holds the driver's gate at a rest level near its code-1 level, so
+OUT rests about 3 mV above VREFL (2.9 mV at slow_cold, 3.1 mV at tt and 3.6 mV at fast_hot in the
+schematic settle runs of 2026-12-26), below code 1 at every corner. Every step into or out of code
+0 is then an ordinary step. Codes 1 and 2 follow lad, with the driver out of saturation.
+
 Test mode
 ---------
 
@@ -110,7 +116,14 @@ The buffered path always follows the precharge, and the ladder path is reached o
 change at least 50 clocks later, once ATEST has settled through the isolation resistor. Every path
 change passes one clock with both path gates off. Leaving test mode turns every gate off. At a 50 MHz
 clock the buffered path turns on 126 us after test_en rises. The tester must wait at least 2 us a step
-on the buffered path and 5 us on the ladder path, whose 9 kohm source meets the 50 pF tester load.
+on the buffered path. The bench settle_tester steps the codes of settle (0 to 255, the wrap from 255
+to 0, 0 to 1, 1 to 0, 0 to 3, 3 to 0, 0 to 127 and 127 to 128) with the buffered path closed and reads
+ATEST into the pad and the tester's 10 Mohm and 50 pF. Its slowest edge reached 0.5 LSB of its
+final level in 1.53 us (0 to 255 at slow_cold) and the wrap in 1.09 us, and every edge reached
+0.586 mV within 1.77 us (``signoff sim signoff/wesel.toml settle_tester --corner
+tt,slow_cold,fast_hot --samples 0 --schematic``, 2026-12-26). On the ladder path the tester must wait
+at least 5 us, eleven time constants of the 9 kohm source into the 50 pF load. That wait is an
+estimate and was not simulated step by step.
 While the ladder path is selected, the tester's 10 Mohm loads the ladder, so OUT reads about 0.2 LSB
 low at full scale until that path is turned off again.
 
@@ -613,6 +626,8 @@ simulated or not bound:
 * The ladder's systematic INL without mismatch, 0.030 to 0.032 LSB, is above the 0.03 LSB that the
   architecture budgeted for it at tt and fast_hot. It is a budget, not a limit, and the total INL
   stays under 0.13 LSB against 1 LSB.
+* OUT does not reach VREFL at code 0, where it rests about 3 mV above it, and codes 1 and 2 are
+  outside the fitted range.
 * The unity-gain frequency at tt is 15.1 MHz on the extracted core, just above the architecture's
   band of 10 to 15 MHz and not near 10 MHz. Cc is set by the 7 MHz floor at slow_cold, where the
   buffer reaches 8.1 MHz, because its currents follow the bias branch, and the VDDA current there is
@@ -620,4 +635,7 @@ simulated or not bound:
 * Offset and gain error are untrimmed and reported, not bound. The supply current is bound at tt
   only.
 * The flow's own LVS (make lvs) fails as installed and is not run. The flow's violations come from
-  the detailed router's report and OpenROAD's antenna check.
+  the detailed router's own count in its metrics and OpenROAD's antenna check.
+* LVS cannot see a net of the drawn core that is joined only through the substrate. The project's
+  connectivity check stands in and finds every port of wesel_bias, wesel_buffer and wesel_core
+  joined in metal.
