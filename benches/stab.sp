@@ -12,6 +12,10 @@ xloop dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out fb atest vdda vssa vddd vssd wesel_analog_open
 
+* with the drawn core extracted, the operating points at codes 3, 128 and 252 need a path at DC
+* from the precharge tap of the test mux and from the node between Rz and Cc, which rshunt gives
+.option rshunt=1e12
+
 * probe between the output and the buffer's inverting input
 vprobe out fb dc 0 ac 1
 iprobe 0 out dc 0 ac 0

@@ -8,8 +8,19 @@ schematic runs had converged with the same guesses. The first Newton step report
 at the node between Rz and Cc, and gmin stepping a singular matrix at the test mux's first precharge
 tap, which sits between a resistor and an open gate.
 
-Fix: every simulation of both configurations has rshunt=1e12 among its options, a 1 Tohm resistor
-from every node to ground, which gives each such node a path at DC and draws at most 3.6 pA at VDDA.
-With it stab at the three corners and at VDDA 3.0 V, and settle at the three corners, converged on the
-extracted core without gmin stepping, source stepping or a transient operating point (``signoff sim
-signoff/wesel.toml stab settle --corner tt,slow_cold,fast_hot --samples 0``, 2026-12-26).
+Fix: stab has rshunt=1e12 among its options, a 1 Tohm resistor from every node to ground, which
+gives each such node a path at DC and draws at most 3.6 pA at VDDA. With it stab converged on the
+extracted core at the three corners and at VDDA 3.0 V without a transient operating point
+(``signoff sim signoff/wesel.toml stab --corner tt,slow_cold,fast_hot --samples 0``, 2026-12-26).
+At slow_cold its first operating point, at code 3, still goes through gmin stepping, which
+completes. That is a DC homotopy and no figure depends on it, but the guesses do not yet reach
+that point directly, and it is recorded here as open. The option was first given to every simulation, and in the next CI run
+(commit 450fddf) it made the co-simulated benches entry, func and testpath five to ten times slower
+(7112, 2395 and 2250 core-seconds), so it is kept to stab.
+
+The same CI run stopped the ladder bench at tt, whose operating point at code 170 needed gmin
+stepping. There the inner nodes of both NOR4 stacks of the code-0 decoder sit between two off
+PMOS, and a guess of 0 V for them failed where any guess from 0.3 V to 1.2 V converged. The guesses
+now put such a node halfway between VDDD and 0 V. An operating point at every code at the three
+corners, on the ladder bench's deck with the extracted core, then needed gmin stepping at 3 of 768
+(code 243 at slow_cold, codes 12 and 192 at fast_hot), none of them a code that a bench starts from.
