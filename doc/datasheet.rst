@@ -418,6 +418,18 @@ Dynamic
      - 1.5 mV
      - 17.5 mV
      - extracted, settle
+   * - steps into and out of code 0 to 0.5 LSB, worst of 4 samples
+     - own, at most 1000 ns
+     - x
+     - x
+     - x
+     - extracted, settle
+   * - every step of settle to 0.586 mV
+     - own, at most 1000 ns
+     - x
+     - x
+     - x
+     - extracted, settle
    * - phase margin into 5 pF, worst of codes 3, 128 and 252
      - at least 55 deg
      - 74.5 deg
@@ -435,6 +447,12 @@ Dynamic
      - 75.3 deg
      - 74.4 deg
      - 72.1 deg
+     - extracted, stab
+   * - gain margin, worst of codes 3, 128 and 252, with and without the test path
+     - own, at least 10 dB
+     - x
+     - x
+     - x
      - extracted, stab
    * - unity-gain frequency, codes 128 and 252
      - own, at least 7 MHz

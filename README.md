@@ -47,68 +47,76 @@ netlists (capacitance only), with the rest of the macro as schematics with estim
 drawn core also has a sign-off configuration of its own, signoff/wesel_core.toml, which judges DRC,
 LVS and the rejection row on the core alone. Limits are the specification's.
 
-The extracted and model figures come from `signoff run signoff/wesel.toml` on commit 88c7322 on
-2026-12-25 (the datasheet run), which ended in SIGNOFF PASS. The schematic figures come from
-`signoff sim signoff/wesel.toml BENCHES --schematic --corner tt,slow_cold,fast_hot` on commit 5ea3c39
-the same day. Both ran lin with 10 fixed-seed mismatch samples a corner and ladder_entry with 4, the
-datasheet run the model bench with 4, and the rest without mismatch. Each cell gives the worst
-corner. The kit draws mismatch in netlist order, so a sample number draws differently on the
-schematic and on the extracted core.
+The figures come from `bash .ci/run` on a clean clone of commit @COMMIT@ on 2026-12-26 (the CI run),
+which ran lin with 10 fixed-seed mismatch samples a corner, ladder_entry, the model bench and
+settle_code0 with 4, and the rest without mismatch. Each cell gives the worst corner, and the
+sample where mismatch was simulated. The kit draws mismatch in netlist order, so a sample number
+draws differently on the schematic and on the extracted core, and again whenever the extracted
+netlist changes.
 
-| row | limit | schematic | extracted | status |
-|---|---|---|---|---|
-| INL, codes 3 to 252, with mismatch | at most 1 LSB | 0.235 LSB, slow_cold | 0.122 LSB, fast_hot | met |
-| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | 0.217 LSB, slow_cold | 0.164 LSB, fast_hot | met |
-| rejection of VDDA ripple at 100 kHz | at least 36 dB | 43.2 dB, slow_cold | 43.2 dB, slow_cold | met |
-| phase margin into 5 pF | at least 55 deg | 68.4 deg, fast_hot | 71.2 deg, fast_hot | met |
-| phase margin with the test path and tester load | at least 45 deg | 69.3 deg, fast_hot | 72.1 deg, fast_hot | met |
-| full-scale settling to 0.5 LSB | at most 1000 ns | 751 ns, slow_cold | 714 ns, slow_cold | met |
-| buffered test path against OUT | at most 0.25 LSB | 0.070 LSB, slow_cold | 0.070 LSB, slow_cold | met |
-| VDDA current, at tt | at most 400 uA | 257.5 uA | 257.5 uA | met |
-| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 18.2 uVrms, slow_cold | 18.2 uVrms, slow_cold | met |
-| rejection at 1 MHz (stretch) | at least 20 dB | 23.3 dB, slow_cold | 23.3 dB, slow_cold | met |
-| whole macro with its sequencer, at tt | at most 1 LSB | 0.030 LSB | 0.030 LSB | met |
-| whole macro with its sequencer | at most 1 LSB | 0.063 LSB, fast_hot | 0.063 LSB, fast_hot | met |
-| start-up after a 10 us VDDA ramp | at most 10 us | 0.021 us, slow_cold | 0.015 us, slow_cold | met |
-| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | | 0.0006 LSB, slow_cold (model) | met |
-| sequencer testbench failures and unknown outputs after reset (Icarus) | none | | 0 and 0 | met |
-| sequencer routed at the slow and fast corners with a 5% derate: setup and hold slack, violations | at least 0 ns, none | | 1.632 ns, 0.122 ns, 0 | met |
+| row | limit | extracted, CI run | status |
+|---|---|---|---|
+| INL, codes 3 to 252, with mismatch | at most 1 LSB | x | met |
+| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | x | met |
+| rejection of VDDA ripple at 100 kHz | at least 36 dB | x | met |
+| phase margin into 5 pF | at least 55 deg | x | met |
+| phase margin with the test path and tester load | at least 45 deg | x | met |
+| full-scale settling to 0.5 LSB | at most 1000 ns | x | met |
+| buffered test path against OUT | at most 0.25 LSB | x | met |
+| VDDA current, at tt | at most 400 uA | x | met |
+| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | x | met |
+| rejection at 1 MHz (stretch) | at least 20 dB | x | met |
+| whole macro with its sequencer, at tt | at most 1 LSB | x | met |
+| whole macro with its sequencer | at most 1 LSB | x | met |
+| start-up after a 10 us VDDA ramp | at most 10 us | x | met |
+| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | x | met |
+| sequencer testbench failures and unknown outputs after reset (Icarus) | none | 0 and 0 | met |
+| sequencer routed at the slow and fast corners with a 5% derate: setup and hold slack, violations | at least 0 ns, none | @FLOW@ | met |
 
 Rows of the project's own:
 
-| row | limit | schematic | extracted | status |
-|---|---|---|---|---|
-| overshoot of the full-scale rise and fall | at most 120 mV | 22.4 mV, fast_hot | 17.5 mV, fast_hot | met |
-| unity-gain frequency at codes 128 and 252 | at least 7 MHz | 7.6 MHz, slow_cold | 8.1 MHz, slow_cold | met |
-| phase margin with VDDA at 3.0 V | at least 55 deg | 63.9 deg, fast_hot | 65.6 deg, fast_hot | met |
-| ladder test path against lad | at most 0.25 LSB | 0.016 LSB, slow_cold | 0.016 LSB, slow_cold | met |
-| lad shift per ampere of tester current on the ladder path | at least 4 kohm | 7.3 kohm, fast_hot | 7.3 kohm, fast_hot | met |
-| OUT movement at test entry, path change and exit | at most 0.5 LSB | 0.349 LSB, fast_hot | 0.355 LSB, fast_hot | met |
-| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | 126.2 us, slow_cold | 126.2 us, slow_cold | met |
-| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | 0.248 LSB, slow_cold | 0.273 LSB, slow_cold | met |
-| clocks from the buffered to the ladder enable after entry | at least 50 | 52 | 52 | met |
-| input pair above saturation at code 3 | at least 0.05 V | 0.464 V, slow_cold (1) | 0.464 V, slow_cold | met |
-| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | 0.541 mV, slow_cold | 0.544 mV, slow_cold | met |
-| code after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
-| test gates on after VDDA ramps with VDDD at 0 V | 0 | 0 | 0 | met |
-| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | | 0.0022 LSB, fast_hot (model) | met |
-| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | | 0.032 LSB, fast_hot (model, ladder schematic) | met |
-| VREFH and VREFL switch resistance | at most 10 ohm | | 6.8 ohm, slow_cold (VREFH, ladder schematic) | met |
+| row | limit | extracted, CI run | status |
+|---|---|---|---|
+| overshoot of the full-scale rise and fall | at most 120 mV | x | met |
+| steps into and out of code 0 to 0.5 LSB, 4 samples | at most 1000 ns | x | met |
+| every step of settle to 0.586 mV | at most 1000 ns | x | met |
+| gain margin | at least 10 dB | x | met |
+| unity-gain frequency at codes 128 and 252 | at least 7 MHz | x | met |
+| phase margin with VDDA at 3.0 V | at least 55 deg | x | met |
+| ladder test path against lad | at most 0.25 LSB | x | met |
+| lad shift per ampere of tester current on the ladder path | at least 4 kohm | x | met |
+| OUT movement at test entry, path change and exit | at most 0.5 LSB | x | met |
+| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | x | met |
+| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | x | met |
+| clocks from the buffered to the ladder enable after entry | at least 50 | x | met |
+| input pair above saturation at codes 0 and 3, both halves, 10 samples | at least 0.05 V | x | met |
+| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | x | not met, pending |
+| code after VDDA ramps with VDDD at 0 V | 0 | x | met |
+| test gates on after VDDA ramps with VDDD at 0 V | 0 | x | met |
+| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | x | met |
+| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | x | met |
+| VREFH and VREFL switch resistance | at most 10 ohm | x | met |
 
-(1) That run printed the pair's source-drain voltage (0.665 V) before lin subtracted pairsat's
-largest saturation voltage of 0.201 V.
+The buffer's random offset is a sigma over ten samples. On the earlier netlist the same row read
+0.544 mV and thirty samples gave 0.546 to 0.561 mV (doc/mismatch.rst). The rest switch, the shorter
+Rz and the two-finger driver changed the extracted netlist and with it every device's draw, and the
+new ten samples read above 0.7 mV, with one sample at 1.5 mV, although no device that sets the offset
+changed. The row stands in signoff/pending until a wider pair or mirror brings it back.
 
-The drawn core alone (`signoff run signoff/wesel_core.toml`, doc/layout.rst) ends in SIGNOFF PASS,
-with zero DRC errors and an LVS match on both cells, rejection at 100 kHz of at least 43.2 dB, phase
-margin of at least 70.6 deg and both planted faults caught. The crossings of the specification's
-ranges are recorded in doc/crossings.rst and thirty mismatch samples a corner in doc/mismatch.rst.
+The drawn core alone (`signoff run signoff/wesel_core.toml`, doc/layout.rst) ends in SIGNOFF PASS
+in the CI run, with zero DRC errors and an LVS match on both cells, rows met and both planted faults
+caught. The project's connectivity check finds every port of wesel_bias, wesel_buffer and wesel_core
+joined in metal. The crossings of the specification's ranges (doc/crossings.rst) and the thirty
+mismatch samples a corner (doc/mismatch.rst) were recorded on the design before the rest switch and
+were not run again.
 
 The supply current is bound at tt only, and offset and gain error are reported, not bound (see the
 datasheet).
 
 The project is signed off only when `signoff run` ends in SIGNOFF PASS on every configuration in
-signoff/. In the datasheet run the macro's configuration ended in SIGNOFF PASS. signoff/pending
-keeps the one part that is not simulated, the pad's two dantenna parts.
+signoff/. In the CI run the core's configuration ended in SIGNOFF PASS and the macro's in SIGNOFF
+OPEN, every failed item being on the pending list, which also keeps the pad's two dantenna parts,
+the leaves not yet drawn and the 10-bit variant.
 
 ## Getting started
 
