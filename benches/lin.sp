@@ -6,10 +6,10 @@ lin: static transfer of the whole macro over all codes
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
 
-* one code every 0.8 us from 0 to 255, each bit a square wave, read at the end of each hold. Only
-* the settled value counts, so the edges may take coarse steps: against a 1.6 us hold at trtol=40,
-* no code from 3 to 252 moves by more than 0.01 LSB
-.option trtol=100 chgtol=1e-12
+* one code every 0.8 us from 0 to 255, each bit a square wave, read at the end of each hold. Against
+* a 1.6 us hold no code from 3 to 252 moves by more than 0.01 LSB. Only the settled value counts, so
+* the edges may take coarse steps
+.option trtol=40 chgtol=1e-12
 .param hold_time = 0.8u
 .csparam hold = {hold_time}
 vc7 c7 0 pulse(0 {vddd} {128*hold_time} 1n 1n {128*hold_time-1n} {256*hold_time})

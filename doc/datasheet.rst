@@ -139,13 +139,19 @@ reaches 0.5 LSB of its final value within 0.015 us of the end of a 10 us VDDA ra
 Electrical characteristics
 --------------------------
 
-The figures below were made by ``signoff run signoff/wesel.toml`` on commit 88c7322 on 2026-12-25
-(the datasheet run), which ended in SIGNOFF PASS. In that run the buffer and its bias are simulated
-from their drawn and extracted layouts (capacitance only), and the level shifters, the ladder and
-the test mux from their schematics with estimated wire loads, so every macro figure is marked
-extracted. Figures marked model come from the Python model in the same run, and those marked core
-from the drawn core alone. Limits are the specification's, and rows marked own are the project's
-own. Where a figure has mismatch samples, the cell gives the worst of them.
+Every figure with a limit below comes from ``bash .ci/run`` on a clean clone of commit @COMMIT@ on
+2026-12-26 (the CI run), in which signoff/wesel.toml ended in SIGNOFF OPEN with only the buffer's
+random offset open (see "Not met or not simulated") and signoff/wesel_core.toml in SIGNOFF PASS. In
+that run the buffer and its bias are simulated from their drawn and extracted layouts (capacitance
+only), and the level shifters, the ladder and the test mux from their schematics with estimated wire
+loads, so every macro figure is marked extracted. A corner at which no row runs the bench reads
+"not run". Figures marked model come from the Python model in the same run, and those marked core
+from the drawn core alone. The figures without a limit (offset and gain error, the ladder's unit
+resistance and INL, the model's further checks, the unit spread and the linearity yield) come from
+``signoff run signoff/wesel.toml`` on commit 88c7322 on 2026-12-25 (the datasheet run), before the
+code-0 rest switch, the 17 um Rz and the two-finger driver, and were not run again. Limits are the
+specification's, and rows marked own are the project's own. Where a figure has mismatch samples,
+the cell gives the worst of them.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -609,7 +615,8 @@ Curves
 ------
 
 Each curve is drawn by ``python3 doc/plots.py build/signoff/wesel/spec`` from the datasheet run's
-bench outputs.
+bench outputs, before the code-0 rest switch, the 17 um Rz and the two-finger driver, and was not
+drawn again. The settling curve therefore shows the full-scale steps of that run's settle bench.
 
 .. figure:: wesel_linearity.png
 
@@ -632,8 +639,15 @@ bench outputs.
 Not met or not simulated
 ------------------------
 
-Every row of the specification is met at every corner in the datasheet run. The following are not
-simulated or not bound:
+Every row of the specification is met at every corner in the CI run. One row of the project's own
+is not met, and the following are not simulated or not bound:
+
+* The buffer's random offset at code 128 reads @OFFSET@ one sigma over lin's ten samples, against the
+  0.7 mV of the row offset_spread. On the earlier extracted netlist the same ten samples read
+  0.544 mV and thirty samples 0.546 to 0.561 mV. The rest switch, the shorter Rz and the two-finger
+  driver changed the extracted netlist, so the kit draws other mismatch for each sample, and one of
+  the ten now sits at 1.5 mV. No device that sets the offset changed. The row stands in
+  signoff/pending.
 
 * The benches assemble the analog pad on ATEST from the kit's clamps, diode cells and guard rings
   without its two dantenna parts (the DCNDiode and the small diode of the secondary protection),
@@ -646,10 +660,9 @@ simulated or not bound:
   stays under 0.13 LSB against 1 LSB.
 * OUT does not reach VREFL at code 0, where it rests about 3 mV above it, and codes 1 and 2 are
   outside the fitted range.
-* The unity-gain frequency at tt is 15.1 MHz on the extracted core, just above the architecture's
-  band of 10 to 15 MHz and not near 10 MHz. Cc is set by the 7 MHz floor at slow_cold, where the
-  buffer reaches 8.1 MHz, because its currents follow the bias branch, and the VDDA current there is
-  about 0.4 of typical (105.3 uA against 257.5 uA).
+* The unity-gain frequency at tt is @UGFTT@ on the extracted core, inside the architecture's band of
+  10 to 15 MHz but not near 10 MHz. Cc is set by the 7 MHz floor at slow_cold, where the buffer
+  reaches @UGFSS@, because its currents follow the bias branch.
 * Offset and gain error are untrimmed and reported, not bound. The supply current is bound at tt
   only.
 * The flow's own LVS (make lvs) fails as installed and is not run. The flow's violations come from

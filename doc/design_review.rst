@@ -5,7 +5,8 @@ The plan was reviewed before any design work by reading it against the specifica
 concrete cases through it by hand. Findings R1 to R6 came from the first review. R7 to R10 came from
 a second reading of the plan and the specification, in which nothing was simulated. R11 to R13 came
 from a review of the first cut's netlists, benches and runs, and the findings of that review that are
-not in the plan follow in the second table. Every finding
+not in the plan follow in the second table. R14 to R22 came from a third review, of the design after
+the corners, the drawn core and the model, and follow in the third table. Every finding
 below held for the plan. The table gives the fix, the run that covers it and what that run showed.
 
 A run named "sim" is ``signoff sim signoff/wesel.toml BENCH --corner C --samples 0`` (no mismatch)
@@ -250,3 +251,114 @@ commit 8f89080. The table gives each fix and the run that covers it. A run named
      - The plan now says twelve, and plan_shifter_count left signoff/pending.
      - Nothing to run.
 
+Third review, after the corners, the drawn core and the model
+--------------------------------------------------------------
+
+These findings came from reading the netlists, waveforms and the CI run of commit 8811f11 and from
+runs of that commit. A run named "sim26" is ``signoff sim signoff/wesel.toml BENCH --schematic``
+on the schematics of this change on 2026-12-26, at the corners that the entry names. A run named
+"CI26" is the whole ``bash .ci/run`` on a clean clone of @CICOMMIT@ on @CIDATE@, with the drawn core
+extracted and mismatch where the rows ask for it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 30
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - run and result
+   * - R14
+     - critical
+     - CI's simulations took about 11,500 core-seconds for Wesel alone, past CI's two hours on a
+       2-core machine once the later configurations are added.
+     - .ci/run prints each configuration's wall time and CPU seconds and their total. lin holds a
+       code 0.8 us instead of 1 us and takes coarser steps at its edges (trtol 100 in place of 40),
+       and pair_headroom judges lin's mismatch samples instead of three runs of its own. testpath's
+       sequencer has a first precharge of 1000 clocks, and 128 is reached by loading it in normal
+       mode and entering test mode again instead of by 125 strobes, which took four fifths of
+       testpath's time. settle_code0 runs four samples at slow_cold and fast_hot.
+     - A lin run's time is set by its 256 code edges, not by its holds: at slow_cold without
+       mismatch it took 103 s at 0.4 us a code and 109 s at 1 us (sim26). Against a 1.6 us hold at
+       trtol 40, the 0.8 us hold at trtol 100 moved no code from 3 to 252 by more than 0.0031 LSB
+       at slow_cold and fast_hot, samples 1 and 2, and took 107 s to 123 s a run against 153 s to
+       168 s (extracted core, 2026-12-26, eight runs at a time on eight cores). The new testpath printed the old deck's
+       figures to the last digit at slow_cold and took 107 CPU seconds instead of 576. CI26:
+       @CPU@.
+   * - R15
+     - critical
+     - At code 0 the loop rails and the driver's gate winds up to about 1.1 V. Steps out of code 0
+       were slow, and settle read the fall's final level while OUT was still falling.
+     - At code 0 a switch ties the driver's gate to a rest level, a driver-length diode on one bias
+       unit, so OUT rests about 3 mV above VREFL. A code-0 flag from two NOR4 and an AND2 on the dac
+       bits and a thirteenth level shifter closes it. settle reads each level where OUT has
+       settled, voids the run when OUT moves by more than 0.05 LSB in the last microsecond of a hold,
+       and adds 0 to 1, 1 to 0, 0 to 3, 3 to 0, 0 to 127 and 127 to 128. The holds at codes 0 and 1
+       last 5 us, so that a loop that winds up comes to rest and fails its row with a value. Rows settle_code0 (at most
+       1000 ns, four samples at slow_cold and fast_hot) and settle_fine (every edge to 0.586 mV, at
+       most 1000 ns, every corner) of the project's own, and a planted fault that leaves the switch
+       out.
+     - The old circuit voids the new settle at slow_cold (0.069 LSB in the last microsecond after
+       255 to 0, sim26). With the switch, four samples at each of the three corners: every step into
+       or out of code 0 within 464 ns to 0.5 LSB, and every edge within 933 ns to 0.586 mV (sim26).
+       Code 3 moved by less than 0.01 uV at the three corners (DC sweep of the buffer). The fault
+       that leaves the switch out failed settle_code0 with 0 to 1 at up to 1357 ns at slow_cold
+       (patched copy, 2026-12-26). CI26:
+       @SETTLE@.
+   * - R16
+     - serious
+     - Wesel10's bound on V(OUT) - V(lad) over codes 12 to 160 was tighter than the shared buffer.
+     - 0.4 mV, Wesel's own bound, in the 10-bit variant's budget.
+     - Belongs to the 10-bit variant, which is not built yet (signoff/pending, wesel10).
+   * - R17
+     - serious
+     - A halved path gate for Wesel10 would double the gate's charge at test entry.
+     - The gate stays and the isolation resistor becomes a value of each product.
+     - Belongs to the 10-bit variant, which is not built yet (signoff/pending, wesel10).
+   * - R18
+     - minor
+     - The segmented ladder's peak reference current and switch DNL were understated.
+     - Corrected in the 10-bit variant's plan and budget.
+     - Belongs to the 10-bit variant, which is not built yet (signoff/pending, wesel10).
+   * - R19
+     - serious
+     - The model's buffer part was read from the same lin transient that it is judged against.
+     - The buffer's transfer from a DC sweep of its input in lin's netlist order.
+     - Belongs to the model's rebuild with the drawn ladder, which is not built yet
+       (signoff/pending, ladder_drawn). This change keeps the model bench as it was, except that it
+       reads lin's transient at lin's new hold.
+   * - R20
+     - serious
+     - wesel_bias's VSSA and vb2 had no metal path to wesel_buffer's, and LVS matched because Magic
+       merged the two VSSA pieces through the substrate.
+     - Metal3 trunks join vssa and vb2 across the two cells. wesel.connectivity checks that each
+       port's labelled pieces form one metal-connected net, run by make rules in CI, with a
+       pending row starting with 'tool:' for what LVS cannot see (core_metal_joins). The Metal3 over
+       the pair now covers no gate of either half, and the driver is drawn as fifteen two-finger
+       units whose drain strips are shared, which halves its drain junction on OUT.
+     - The check on the old GDS: vssa and vb2 split in wesel_core (split_nets = 2). On this
+       layout: split_nets = 0 on wesel_bias, wesel_buffer and wesel_core, and its pytest cases
+       that split a net fail as they must. Extracted M8 drain: 285 um2, was 510 um2. CI26: @CORE@.
+   * - R21
+     - minor
+     - The gain margin was 9.1 to 9.4 dB at fast_hot, with no row, and a failed crossing measure
+       could reprint an older value.
+     - Rz from about 2.9 kohm to 2.3 kohm (17 um long), which lowers the flat part of the loop gain
+       above its zero. stab prints gain_margin_db, row gain_margin of the project's own (at least
+       10 dB), and a crossing that is not found voids the run. lin and pairsat take both halves
+       of the input pair, at codes 0 and 3.
+     - Gain margin on the schematic 10.5 dB at fast_hot before, 12.4 dB after, with the phase margin
+       at 64.5 deg at fast_hot and 60.5 deg at fast_hot with VDDA 3.0 V (sim26). Both halves at
+       code 0 and 3: at least 0.32 V above saturation (pairsat at five corners and the VDDA
+       crossings, sim26). CI26: @STAB@.
+   * - R22
+     - minor
+     - Two worst-of picks passed when turned into a signed maximum or a minimum, the reference-drop
+       test accepted a factor of 2, and a garbled routing report read as zero violations.
+     - pytest cases with unequal values in both orders for func's error and the switch
+       resistances, a hand-solved reference drop (88.18 uV at code 255) checked within 0.1%, and
+       the flow reads detailedroute__route__drc_errors from the route step's metrics, failing when
+       it is missing or not a count.
+     - make test in CI26: @PYTEST@. The flow's figures at tt were unchanged (1.632 ns, 0.122 ns,
+       0 violations).
