@@ -139,15 +139,16 @@ reaches 0.5 LSB of its final value within 0.015 us of the end of a 10 us VDDA ra
 Electrical characteristics
 --------------------------
 
-Every figure with a limit below comes from ``bash .ci/run`` on a clean clone of commit @COMMIT@ on
+Every figure with a limit below comes from ``bash .ci/run`` on a clean clone of commit 5d1a83d on
 2026-12-26 (the CI run), in which signoff/wesel.toml ended in SIGNOFF OPEN with only the buffer's
 random offset open (see "Not met or not simulated") and signoff/wesel_core.toml in SIGNOFF PASS. In
 that run the buffer and its bias are simulated from their drawn and extracted layouts (capacitance
 only), and the level shifters, the ladder and the test mux from their schematics with estimated wire
 loads, so every macro figure is marked extracted. A corner at which no row runs the bench reads
 "not run". Figures marked model come from the Python model in the same run, and those marked core
-from the drawn core alone. The figures without a limit (offset and gain error, the ladder's unit
-resistance and INL, the model's further checks, the unit spread and the linearity yield) come from
+from the drawn core alone. The figures that no row of the CI run judges (offset and gain error, the
+ladder's unit resistance and INL, the model's figures other than its two agreement rows, the unit
+spread and the linearity yield) come from
 ``signoff run signoff/wesel.toml`` on commit 88c7322 on 2026-12-25 (the datasheet run), before the
 code-0 rest switch, the 17 um Rz and the two-finger driver, and were not run again. Limits are the
 specification's, and rows marked own are the project's own. Where a figure has mismatch samples,
@@ -196,15 +197,15 @@ Static
      - source
    * - INL, codes 3 to 252, endpoint fit, worst of 10 samples
      - at most 1 LSB
-     - 0.108
+     - 0.110
      - 0.106
-     - 0.122
+     - 0.140
      - extracted, lin
    * - DNL, same conditions
      - at most 0.5 LSB
-     - 0.162
-     - 0.162
-     - 0.164
+     - 0.173
+     - 0.172
+     - 0.178
      - extracted, lin
    * - offset at code 0 of the endpoint line, without mismatch
      - reported
@@ -232,9 +233,9 @@ Static
      - extracted, lin
    * - buffer random offset at code 128, one sigma of 10 samples
      - own, at most 0.7 mV
-     - 0.526 mV
-     - 0.544 mV
-     - 0.515 mV
+     - 0.753 mV
+     - 0.775 mV
+     - 0.746 mV
      - extracted, lin
    * - ladder unit resistance, mean
      - under 10 kohm
@@ -244,21 +245,21 @@ Static
      - schematic, ladder
    * - largest VREFH switch resistance
      - own, at most 10 ohm
-     - 5.73 ohm
-     - 6.79 ohm
-     - 5.93 ohm
+     - 5.7 ohm
+     - 6.8 ohm
+     - 5.9 ohm
      - schematic, ladder
    * - largest VREFL switch resistance
      - own, at most 10 ohm
-     - 5.81 ohm
-     - 5.48 ohm
-     - 6.61 ohm
+     - 5.8 ohm
+     - 5.5 ohm
+     - 6.6 ohm
      - schematic, ladder
    * - ladder DNL at lad without mismatch
      - own, at most 0.05 LSB
-     - 0.027
-     - 0.026
-     - 0.032
+     - 0.027 LSB
+     - 0.026 LSB
+     - 0.032 LSB
      - model, ladder
    * - ladder INL at lad without mismatch
      - reported
@@ -295,15 +296,15 @@ is the ladder's thermal noise, 4kT times the ladder's output resistance from the
      - source
    * - model INL against the transistor INL of the same sample, 4 samples
      - at most 0.25 LSB
-     - 0.00045
-     - 0.00057
-     - 0.00030
+     - 0.0007 LSB
+     - 0.0007 LSB
+     - 0.0006 LSB
      - model
    * - largest code-by-code difference of the two INL curves, 4 samples
      - own, at most 0.01 LSB
-     - 0.0019
-     - 0.0020
-     - 0.0022
+     - 0.0019 LSB
+     - 0.0020 LSB
+     - 0.0022 LSB
      - model
    * - the same with the ladder's mismatch left out, least of 4 samples
      - must exceed 0.01 LSB
@@ -414,61 +415,61 @@ Dynamic
      - source
    * - full-scale settling to 0.5 LSB, worse of rise and fall
      - at most 1000 ns
-     - 536 ns
-     - 714 ns
-     - 537 ns
+     - 191 ns
+     - 384 ns
+     - 130 ns
      - extracted, settle
    * - overshoot, worse of rise and fall
      - own, at most 120 mV
-     - 6.6 mV
-     - 1.5 mV
-     - 17.5 mV
+     - 12.0 mV
+     - 3.7 mV
+     - 30.0 mV
      - extracted, settle
    * - steps into and out of code 0 to 0.5 LSB, worst of 4 samples
      - own, at most 1000 ns
-     - x
-     - x
-     - x
+     - not run
+     - 421 ns
+     - 451 ns
      - extracted, settle
    * - every step of settle to 0.586 mV
      - own, at most 1000 ns
-     - x
-     - x
-     - x
+     - 719 ns
+     - 790 ns
+     - 766 ns
      - extracted, settle
    * - phase margin into 5 pF, worst of codes 3, 128 and 252
      - at least 55 deg
-     - 74.5 deg
-     - 72.9 deg
-     - 71.2 deg
+     - 70.2 deg
+     - 69.0 deg
+     - 67.3 deg
      - extracted, stab
    * - the same with VDDA at 3.0 V
      - own, at least 55 deg
-     - 70.4 deg
-     - 72.9 deg
-     - 65.6 deg
+     - 66.6 deg
+     - 69.0 deg
+     - 62.1 deg
      - extracted, stab
    * - phase margin with the test path and tester load
      - at least 45 deg
-     - 75.3 deg
-     - 74.4 deg
-     - 72.1 deg
+     - 70.9 deg
+     - 70.9 deg
+     - 68.0 deg
      - extracted, stab
    * - gain margin, worst of codes 3, 128 and 252, with and without the test path
      - own, at least 10 dB
-     - x
-     - x
-     - x
+     - 12.9 dB
+     - 18.1 dB
+     - 11.3 dB
      - extracted, stab
    * - unity-gain frequency, codes 128 and 252
      - own, at least 7 MHz
-     - 15.1 MHz
-     - 8.1 MHz
-     - 20.2 MHz
+     - 13.9 MHz
+     - 7.8 MHz
+     - 18.3 MHz
      - extracted, stab
    * - start-up, end of a 10 us VDDA ramp to 0.5 LSB
      - at most 10 us
-     - 0.007 us
+     - 0.013 us
      - 0.015 us
      - 0.007 us
      - extracted, startup
@@ -488,9 +489,9 @@ Supply
      - source
    * - VDDA current, worst of codes 0, 128 and 255
      - at most 400 uA at tt
-     - 257.5 uA
-     - 105.3 uA
-     - 452.9 uA
+     - 267.9 uA
+     - not run
+     - not run
      - extracted, idd
    * - rejection of VDDA ripple at 100 kHz, code 128
      - at least 36 dB
@@ -501,7 +502,7 @@ Supply
    * - rejection at 1 MHz
      - at least 20 dB (stretch)
      - 24.5 dB
-     - 23.3 dB
+     - 23.2 dB
      - 25.4 dB
      - extracted, psrr
    * - output noise, 1 Hz to 1 MHz, code 128, estimated from .noise
@@ -531,33 +532,33 @@ Test path
      - source
    * - buffered test path against OUT, codes 3, 128 and 252
      - at most 0.25 LSB
-     - 0.064
-     - 0.070
-     - 0.058
+     - 0.064 LSB
+     - 0.070 LSB
+     - 0.058 LSB
      - extracted, testpath
    * - ladder test path against lad
      - own, at most 0.25 LSB
-     - 0.014
-     - 0.016
-     - 0.014
+     - 0.014 LSB
+     - 0.016 LSB
+     - 0.014 LSB
      - extracted, testpath
    * - OUT movement at entry, path change and exit, code 255
      - own, at most 0.5 LSB
-     - 0.332
-     - 0.297
-     - 0.355
+     - 0.321 LSB
+     - 0.292 LSB
+     - 0.340 LSB
      - extracted, entry
    * - ATEST within 0.25 LSB of OUT after test_en rises
      - own, at most 128 us
-     - 126.1 us
+     - 126.2 us
      - 126.2 us
      - 126.1 us
      - extracted, entry
    * - OUT movement at the change to the ladder path, 4 samples
      - own, at most 0.5 LSB
-     -
-     - 0.273
-     - 0.250
+     - not run
+     - 0.283 LSB
+     - 0.271 LSB
      - extracted, ladder_entry
 
 The whole macro with its sequencer in the loop (func, Icarus through ngspice's d_cosim) reads the
@@ -601,10 +602,11 @@ Drawn core
 ~~~~~~~~~~
 
 ``signoff run signoff/wesel_core.toml`` judges the buffer and bias alone, extracted, driven in unity
-gain from 0.6 V behind 9 kohm with 5 pF on OUT. In the CI run on a clean clone of commit 6ccfe1d on
-2026-12-25 it ended in SIGNOFF PASS with zero DRC errors, an LVS match on both cells, rejection at
-100 kHz of at least 43.2 dB, phase margin of at least 70.6 deg and start-up within 0.015 us. The
-layout is described in doc/layout.rst.
+gain from 0.6 V behind 9 kohm with 5 pF on OUT. In the CI run it ended in SIGNOFF PASS with zero DRC
+errors, an LVS match on both cells, rejection at 100 kHz of at least 43.2 dB, phase margin of at
+least 66.7 deg and start-up within 0.015 us, and both of its planted faults caught. The project's
+connectivity check found every port of both cells and of wesel_core joined in metal. The layout is
+described in doc/layout.rst.
 
 .. figure:: wesel_core_layout.png
 
@@ -642,7 +644,7 @@ Not met or not simulated
 Every row of the specification is met at every corner in the CI run. One row of the project's own
 is not met, and the following are not simulated or not bound:
 
-* The buffer's random offset at code 128 reads @OFFSET@ one sigma over lin's ten samples, against the
+* The buffer's random offset at code 128 reads 0.775 mV (slow_cold, sigma of 10 samples) one sigma over lin's ten samples, against the
   0.7 mV of the row offset_spread. On the earlier extracted netlist the same ten samples read
   0.544 mV and thirty samples 0.546 to 0.561 mV. The rest switch, the shorter Rz and the two-finger
   driver changed the extracted netlist, so the kit draws other mismatch for each sample, and one of
@@ -660,9 +662,9 @@ is not met, and the following are not simulated or not bound:
   stays under 0.13 LSB against 1 LSB.
 * OUT does not reach VREFL at code 0, where it rests about 3 mV above it, and codes 1 and 2 are
   outside the fitted range.
-* The unity-gain frequency at tt is @UGFTT@ on the extracted core, inside the architecture's band of
+* The unity-gain frequency at tt is 13.9 MHz on the extracted core, inside the architecture's band of
   10 to 15 MHz but not near 10 MHz. Cc is set by the 7 MHz floor at slow_cold, where the buffer
-  reaches @UGFSS@, because its currents follow the bias branch.
+  reaches 7.8 MHz, because its currents follow the bias branch.
 * Offset and gain error are untrimmed and reported, not bound. The supply current is bound at tt
   only.
 * The flow's own LVS (make lvs) fails as installed and is not run. The flow's violations come from

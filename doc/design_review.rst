@@ -257,7 +257,7 @@ Third review, after the corners, the drawn core and the model
 These findings came from reading the netlists, waveforms and the CI run of commit 8811f11 and from
 runs of that commit. A run named "sim26" is ``signoff sim signoff/wesel.toml BENCH --schematic``
 on the schematics of this change on 2026-12-26, at the corners that the entry names. A run named
-"CI26" is the whole ``bash .ci/run`` on a clean clone of @CICOMMIT@ on @CIDATE@, with the drawn core
+"CI26" is the whole ``bash .ci/run`` on a clean clone of commit 5d1a83d on 2026-12-26, with the drawn core
 extracted and mismatch where the rows ask for it.
 
 .. list-table::
@@ -274,18 +274,22 @@ extracted and mismatch where the rows ask for it.
      - CI's simulations took about 11,500 core-seconds for Wesel alone, past CI's two hours on a
        2-core machine once the later configurations are added.
      - .ci/run prints each configuration's wall time and CPU seconds and their total. lin holds a
-       code 0.8 us instead of 1 us and takes coarser steps at its edges (trtol 100 in place of 40),
-       and pair_headroom judges lin's mismatch samples instead of three runs of its own. testpath's
-       sequencer has a first precharge of 1000 clocks, and 128 is reached by loading it in normal
-       mode and entering test mode again instead of by 125 strobes, which took four fifths of
-       testpath's time. settle_code0 runs four samples at slow_cold and fast_hot.
+       code 0.8 us instead of 1 us, and pair_headroom judges lin's mismatch samples instead of three
+       runs of its own. testpath's sequencer has a first precharge of 1000 clocks, and 128 is
+       reached by loading it in normal mode and entering test mode again instead of by 125
+       strobes, which took four fifths of testpath's time. settle_code0 runs four samples at
+       slow_cold and fast_hot.
      - A lin run's time is set by its 256 code edges, not by its holds: at slow_cold without
-       mismatch it took 103 s at 0.4 us a code and 109 s at 1 us (sim26). Against a 1.6 us hold at
-       trtol 40, the 0.8 us hold at trtol 100 moved no code from 3 to 252 by more than 0.0031 LSB
-       at slow_cold and fast_hot, samples 1 and 2, and took 107 s to 123 s a run against 153 s to
-       168 s (extracted core, 2026-12-26, eight runs at a time on eight cores). The new testpath printed the old deck's
-       figures to the last digit at slow_cold and took 107 CPU seconds instead of 576. CI26:
-       @CPU@.
+       mismatch it took 103 s at 0.4 us a code and 109 s at 1 us (sim26). Against a 1.6 us hold, the
+       0.8 us hold moved no code from 3 to 252 by more than 0.0030 LSB at slow_cold and fast_hot,
+       samples 1 and 2 (extracted core, 2026-12-26). Coarser edges (reltol 5e-4, trtol 100 or 70)
+       ran lin up to twice as fast but aborted some runs with a time step too small in the pad's
+       dpantenna diode, so lin keeps trtol 40. The new testpath printed the old deck's figures to
+       the last digit at slow_cold and took 107 CPU seconds instead of 576. CI26: the macro's
+       configuration took 9,569 CPU seconds (23 min of wall time on 8 cores) and the core's 47,
+       9,616 in all, over the 9,000 that the two may take. The figure stands in signoff/pending
+       (ci_core_seconds). The model bench repeats twelve of lin's transients, and its rebuild from
+       block decks, which drops those repeats, is the next step.
    * - R15
      - critical
      - At code 0 the loop rails and the driver's gate winds up to about 1.1 V. Steps out of code 0
@@ -305,7 +309,7 @@ extracted and mismatch where the rows ask for it.
        Code 3 moved by less than 0.01 uV at the three corners (DC sweep of the buffer). The fault
        that leaves the switch out failed settle_code0 with 0 to 1 at up to 1357 ns at slow_cold
        (patched copy, 2026-12-26). CI26:
-       @SETTLE@.
+       settle_code0 at most 451 ns (fast_hot sample 2), settle_fine at most 790 ns (slow_cold), full-scale settle at most 384 ns (slow_cold), and the planted fault rest_switch_left_out caught.
    * - R16
      - serious
      - Wesel10's bound on V(OUT) - V(lad) over codes 12 to 160 was tighter than the shared buffer.
@@ -339,7 +343,7 @@ extracted and mismatch where the rows ask for it.
        units whose drain strips are shared, which halves its drain junction on OUT.
      - The check on the old GDS: vssa and vb2 split in wesel_core (split_nets = 2). On this
        layout: split_nets = 0 on wesel_bias, wesel_buffer and wesel_core, and its pytest cases
-       that split a net fail as they must. Extracted M8 drain: 285 um2, was 510 um2. CI26: @CORE@.
+       that split a net fail as they must. Extracted M8 drain: 285 um2, was 510 um2. CI26: wesel_core ended in SIGNOFF PASS, with zero DRC errors, an LVS match on both cells and both of its faults caught, and make rules printed split_nets = 0.
    * - R21
      - minor
      - The gain margin was 9.1 to 9.4 dB at fast_hot, with no row, and a failed crossing measure
@@ -351,7 +355,7 @@ extracted and mismatch where the rows ask for it.
      - Gain margin on the schematic 10.5 dB at fast_hot before, 12.4 dB after, with the phase margin
        at 64.5 deg at fast_hot and 60.5 deg at fast_hot with VDDA 3.0 V (sim26). Both halves at
        code 0 and 3: at least 0.32 V above saturation (pairsat at five corners and the VDDA
-       crossings, sim26). CI26: @STAB@.
+       crossings, sim26). CI26: gain margin at least 11.3 dB (fast_hot), phase margin at least 67.3 deg and 62.1 deg at VDDA 3.0 V, both halves of the pair at least 0.325 V above the 0.201 V bound (fast_hot sample 4).
    * - R22
      - minor
      - Two worst-of picks passed when turned into a signed maximum or a minimum, the reference-drop
@@ -360,5 +364,5 @@ extracted and mismatch where the rows ask for it.
        resistances, a hand-solved reference drop (88.18 uV at code 255) checked within 0.1%, and
        the flow reads detailedroute__route__drc_errors from the route step's metrics, failing when
        it is missing or not a count.
-     - make test in CI26: @PYTEST@. The flow's figures at tt were unchanged (1.632 ns, 0.122 ns,
+     - make test in CI26: 171 pytest cases passed. The flow's figures at tt were unchanged (1.632 ns, 0.122 ns,
        0 violations).

@@ -47,7 +47,7 @@ netlists (capacitance only), with the rest of the macro as schematics with estim
 drawn core also has a sign-off configuration of its own, signoff/wesel_core.toml, which judges DRC,
 LVS and the rejection row on the core alone. Limits are the specification's.
 
-The figures come from `bash .ci/run` on a clean clone of commit @COMMIT@ on 2026-12-26 (the CI run),
+The figures come from `bash .ci/run` on a clean clone of commit 5d1a83d on 2026-12-26 (the CI run),
 which ran lin with 10 fixed-seed mismatch samples a corner, ladder_entry, the model bench and
 settle_code0 with 4, and the rest without mismatch. Each cell gives the worst corner, and the
 sample where mismatch was simulated. The kit draws mismatch in netlist order, so a sample number
@@ -56,46 +56,46 @@ netlist changes.
 
 | row | limit | extracted, CI run | status |
 |---|---|---|---|
-| INL, codes 3 to 252, with mismatch | at most 1 LSB | x | met |
-| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | x | met |
-| rejection of VDDA ripple at 100 kHz | at least 36 dB | x | met |
-| phase margin into 5 pF | at least 55 deg | x | met |
-| phase margin with the test path and tester load | at least 45 deg | x | met |
-| full-scale settling to 0.5 LSB | at most 1000 ns | x | met |
-| buffered test path against OUT | at most 0.25 LSB | x | met |
-| VDDA current, at tt | at most 400 uA | x | met |
-| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | x | met |
-| rejection at 1 MHz (stretch) | at least 20 dB | x | met |
-| whole macro with its sequencer, at tt | at most 1 LSB | x | met |
-| whole macro with its sequencer | at most 1 LSB | x | met |
-| start-up after a 10 us VDDA ramp | at most 10 us | x | met |
-| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | x | met |
+| INL, codes 3 to 252, with mismatch | at most 1 LSB | 0.140 LSB, fast_hot sample 5 | met |
+| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | 0.178 LSB, fast_hot sample 2 | met |
+| rejection of VDDA ripple at 100 kHz | at least 36 dB | 43.2 dB, slow_cold | met |
+| phase margin into 5 pF | at least 55 deg | 67.3 deg, fast_hot | met |
+| phase margin with the test path and tester load | at least 45 deg | 68.0 deg, fast_hot | met |
+| full-scale settling to 0.5 LSB | at most 1000 ns | 384 ns, slow_cold | met |
+| buffered test path against OUT | at most 0.25 LSB | 0.070 LSB, slow_cold | met |
+| VDDA current, at tt | at most 400 uA | 267.9 uA | met |
+| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 18.2 uVrms, slow_cold | met |
+| rejection at 1 MHz (stretch) | at least 20 dB | 23.2 dB, slow_cold | met |
+| whole macro with its sequencer, at tt | at most 1 LSB | 0.030 LSB | met |
+| whole macro with its sequencer | at most 1 LSB | 0.063 LSB, fast_hot | met |
+| start-up after a 10 us VDDA ramp | at most 10 us | 0.015 us, slow_cold | met |
+| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | 0.0007 LSB, tt sample 1 | met |
 | sequencer testbench failures and unknown outputs after reset (Icarus) | none | 0 and 0 | met |
-| sequencer routed at the slow and fast corners with a 5% derate: setup and hold slack, violations | at least 0 ns, none | @FLOW@ | met |
+| sequencer routed at the slow and fast corners with a 5% derate: setup and hold slack, violations | at least 0 ns, none | 1.632 ns, 0.122 ns, 0 | met |
 
 Rows of the project's own:
 
 | row | limit | extracted, CI run | status |
 |---|---|---|---|
-| overshoot of the full-scale rise and fall | at most 120 mV | x | met |
-| steps into and out of code 0 to 0.5 LSB, 4 samples | at most 1000 ns | x | met |
-| every step of settle to 0.586 mV | at most 1000 ns | x | met |
-| gain margin | at least 10 dB | x | met |
-| unity-gain frequency at codes 128 and 252 | at least 7 MHz | x | met |
-| phase margin with VDDA at 3.0 V | at least 55 deg | x | met |
-| ladder test path against lad | at most 0.25 LSB | x | met |
-| lad shift per ampere of tester current on the ladder path | at least 4 kohm | x | met |
-| OUT movement at test entry, path change and exit | at most 0.5 LSB | x | met |
-| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | x | met |
-| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | x | met |
-| clocks from the buffered to the ladder enable after entry | at least 50 | x | met |
-| input pair above saturation at codes 0 and 3, both halves, 10 samples | at least 0.05 V | x | met |
-| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | x | not met, pending |
-| code after VDDA ramps with VDDD at 0 V | 0 | x | met |
-| test gates on after VDDA ramps with VDDD at 0 V | 0 | x | met |
-| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | x | met |
-| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | x | met |
-| VREFH and VREFL switch resistance | at most 10 ohm | x | met |
+| overshoot of the full-scale rise and fall | at most 120 mV | 30.0 mV, fast_hot | met |
+| steps into and out of code 0 to 0.5 LSB, 4 samples | at most 1000 ns | 451 ns, fast_hot sample 2 | met |
+| every step of settle to 0.586 mV | at most 1000 ns | 790 ns, slow_cold | met |
+| gain margin | at least 10 dB | 11.3 dB, fast_hot | met |
+| unity-gain frequency at codes 128 and 252 | at least 7 MHz | 7.8 MHz, slow_cold | met |
+| phase margin with VDDA at 3.0 V | at least 55 deg | 62.1 deg, fast_hot vdd=3.0 | met |
+| ladder test path against lad | at most 0.25 LSB | 0.016 LSB, slow_cold | met |
+| lad shift per ampere of tester current on the ladder path | at least 4 kohm | 7.3 kohm, fast_hot | met |
+| OUT movement at test entry, path change and exit | at most 0.5 LSB | 0.340 LSB, fast_hot sel=0 | met |
+| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | 126.2 us, slow_cold sel=0 | met |
+| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | 0.283 LSB, slow_cold sample 3 | met |
+| clocks from the buffered to the ladder enable after entry | at least 50 | 52 | met |
+| input pair above saturation at codes 0 and 3, both halves, 10 samples | at least 0.05 V | 0.325 V, fast_hot sample 4 | met |
+| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | 0.775 mV, slow_cold, sigma of 10 samples | not met, pending |
+| code after VDDA ramps with VDDD at 0 V | 0 | 0, tt | met |
+| test gates on after VDDA ramps with VDDD at 0 V | 0 | 0, tt | met |
+| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | 0.0022 LSB, fast_hot sample 1 | met |
+| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | 0.032 LSB, fast_hot | met |
+| VREFH and VREFL switch resistance | at most 10 ohm | 6.8 ohm, slow_cold | met |
 
 The buffer's random offset is a sigma over ten samples. On the earlier netlist the same row read
 0.544 mV and thirty samples gave 0.546 to 0.561 mV (doc/mismatch.rst). The rest switch, the shorter
@@ -138,8 +138,10 @@ sequencer and the layout, runs the rule scripts and the connectivity check, runs
 on signoff/wesel.toml (the macro) and signoff/wesel_core.toml (the drawn core alone), and prints each
 configuration's wall time and CPU seconds (user plus system time of every child process), their
 total, signoff/pending and its own running time. The simulations of every configuration together
-are budgeted at about 12,000 core-seconds, of which Wesel and its core may take 9,000. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
-bench flow, and its ORFS steps took 98 s on two cores in the datasheet run.
+are budgeted at about 12,000 core-seconds, of which Wesel and its core may take 9,000. In the CI
+run they took 9,616 on 8 cores, over that share, and the figure stands in signoff/pending with the
+attempts made on it. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
+bench flow and reads the detailed router's own violation count from its metrics.
 
 | tool | use |
 |---|---|
