@@ -13,7 +13,8 @@ vcore core_level 0 {vddd}
 vcore_on core_on 0 1
 bvddd vddd 0 v = v(core_level) * v(core_on)
 
-vcode code 0 128
+.param code_value = 128
+vcode code 0 {code_value}
 .include $ROOT/benches/code_bits.inc
 xbits code c7 c6 c5 c4 c3 c2 c1 c0 vddd code_bits
 ve_pre1 e_pre1 0 0
@@ -21,11 +22,8 @@ ve_pre2 e_pre2 0 0
 ve_buf e_buf 0 0
 ve_lad e_lad 0 0
 
-* the code-0 decoder's stack nodes at code 128, which Newton does not find from zero
-.nodeset v(xdut.xloop.zero_high)=0 v(xdut.xloop.zero_low)={vddd} v(xdut.xloop.code_zero)=0
-+ v(xdut.xloop.xzero.net4)={vddd} v(xdut.xloop.xzero.net2)=0 v(xdut.xloop.xzero_high.net3)=0
-+ v(xdut.xloop.xzero_high.net2)=0 v(xdut.xloop.xzero_high.net1)=0 v(xdut.xloop.xzero_low.net3)={vddd}
-+ v(xdut.xloop.xzero_low.net2)={vddd} v(xdut.xloop.xzero_low.net1)={vddd}
+* the code-0 decoder's stack nodes, which Newton does not find from zero
+.include $ROOT/benches/decoder_guesses.inc
 
 .control
 save v(out) v(xdut.xloop.d7) v(xdut.xloop.d6) v(xdut.xloop.d5) v(xdut.xloop.d4) v(xdut.xloop.d3)

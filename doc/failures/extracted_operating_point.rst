@@ -21,6 +21,7 @@ that point directly, and it is recorded here as open. The option was first given
 The same CI run stopped the ladder bench at tt, whose operating point at code 170 needed gmin
 stepping. There the inner nodes of both NOR4 stacks of the code-0 decoder sit between two off
 PMOS, and a guess of 0 V for them failed where any guess from 0.3 V to 1.2 V converged. The guesses
-now put such a node halfway between VDDD and 0 V. An operating point at every code at the three
-corners, on the ladder bench's deck with the extracted core, then needed gmin stepping at 3 of 768
-(code 243 at slow_cold, codes 12 and 192 at fast_hot), none of them a code that a bench starts from.
+now put such a node halfway between VDDD and 0 V, in benches/decoder_guesses.inc, which
+guesses.inc and startup both include. An operating point at every code at the three corners, on
+the ladder bench's deck with the extracted core, then needed gmin stepping at 2 of 768 (codes 12 and
+192 at fast_hot), neither of them a code that a bench starts from.
