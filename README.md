@@ -139,8 +139,9 @@ on signoff/wesel.toml (the macro) and signoff/wesel_core.toml (the drawn core al
 configuration's wall time and CPU seconds (user plus system time of every child process), their
 total, signoff/pending and its own running time. The simulations of every configuration together
 are budgeted at about 12,000 core-seconds, of which Wesel and its core may take 9,000. In the CI
-run they took 9,616 on 8 cores, over that share, and the figure stands in signoff/pending with the
-attempts made on it. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
+run they took 9,616 on 8 cores, and 10,316 in a later run of commit 53e0347 on the same machine with
+the same figures, over that share. The figure stands in signoff/pending with the attempts made on
+it. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
 bench flow and reads the detailed router's own violation count from its metrics.
 
 | tool | use |
