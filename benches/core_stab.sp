@@ -7,6 +7,9 @@ vvssa vssa 0 0
 xbuffer lad fb out vb1 vb2 vssa vdda vssa wesel_buffer
 
 * probe between the output and the buffer's inverting input
+* with the drawn core extracted, the operating points at codes 128 and 252 need a path at DC from the
+* node between Rz and Cc, which rshunt gives, as in the macro's stab
+.option rshunt=1e12
 vprobe out fb dc 0 ac 1
 iprobe 0 out dc 0 ac 0
 .include $ROOT/benches/core_guesses.inc

@@ -4,9 +4,9 @@
 * and at code 0 the rest switch holds it near 0.83 V
 .include decoder_guesses.inc
 .nodeset v(out)={1.2*code_value/256} v(xdut.xloop.lad)={1.2*code_value/256}
-+ v(xdut.xloop.vb1)={vdd-1.2} v(xdut.xloop.vb2)=0.9 v(xdut.xloop.xbuffer.tail)={1.4+1.2*code_value/256}
++ v(xdut.xloop.vb1)={vdd-1.2} v(xdut.xloop.vb2)=0.9 v(xdut.xloop.xbuffer.tail)={1.41+0.74*1.2*code_value/256}
 + v(xdut.xloop.xbuffer.mirror)=0.9 v(xdut.xloop.xbuffer.diode)=0.65 v(xdut.xloop.xbuffer.stage)={code_value < 0.5 ? 0.83 : (code_value < 8 ? 0.75 : 0.6)} v(xdut.xloop.xbuffer.rest)=0.83
-+ v(xdut.xloop.xbuffer.source)={vdd-1.2} v(atest)=0 v(pad)=0
++ v(xdut.xloop.xbuffer.source)={vdd-1.2} v(xdut.xloop.xbuffer.sa)=0.06 v(xdut.xloop.xbuffer.sb)=0.06 v(atest)=0 v(pad)=0
 + v(xdut.xloop.xls7.x)={vdd*guess_b7} v(xdut.xloop.xls7.xb)={vdd*(1-guess_b7)} v(xdut.xloop.d7)={vdd*guess_b7} v(xdut.xloop.db7)={vdd*(1-guess_b7)}
 + v(xdut.xloop.xls6.x)={vdd*guess_b6} v(xdut.xloop.xls6.xb)={vdd*(1-guess_b6)} v(xdut.xloop.d6)={vdd*guess_b6} v(xdut.xloop.db6)={vdd*(1-guess_b6)}
 + v(xdut.xloop.xls5.x)={vdd*guess_b5} v(xdut.xloop.xls5.xb)={vdd*(1-guess_b5)} v(xdut.xloop.d5)={vdd*guess_b5} v(xdut.xloop.db5)={vdd*(1-guess_b5)}

@@ -1,57 +1,4 @@
-set out_dir build/gds
-file mkdir $out_dir
-
-proc snap {value} {
-    return [expr {round($value * 200) / 200.0}]
-}
-
-proc rect {layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    paint $layer
-}
-
-proc place {cell x y {orientation 0}} {
-    box position [snap $x]um [snap $y]um
-    getcell $cell $orientation child 0 0
-}
-
-proc via1 {x y} {
-    rect via1 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc via2 {x y} {
-    rect via2 [expr {$x - 0.13}] [expr {$y - 0.13}] [expr {$x + 0.13}] [expr {$y + 0.13}]
-}
-
-proc hbus {layer y x1 x2 width} {
-    rect $layer $x1 [expr {$y - $width / 2.0}] $x2 [expr {$y + $width / 2.0}]
-}
-
-proc vbus {layer x y1 y2 width} {
-    rect $layer [expr {$x - $width / 2.0}] $y1 [expr {$x + $width / 2.0}] $y2
-}
-
-# tap strip, with contacts 0.07 um inside the diffusion and metal1
-array set tap_diffusion {psc psd nsc nsd}
-proc tap {contact x1 y1 x2 y2} {
-    global tap_diffusion
-    rect $tap_diffusion($contact) $x1 $y1 $x2 $y2
-    rect metal1 $x1 $y1 $x2 $y2
-    rect $contact [expr {$x1 + 0.07}] [expr {$y1 + 0.07}] [expr {$x2 - 0.07}] [expr {$y2 - 0.07}]
-}
-
-proc ring {contact x1 y1 x2 y2 width} {
-    tap $contact $x1 $y1 $x2 [expr {$y1 + $width}]
-    tap $contact $x1 [expr {$y2 - $width}] $x2 $y2
-    tap $contact $x1 $y1 [expr {$x1 + $width}] $y2
-    tap $contact [expr {$x2 - $width}] $y1 $x2 $y2
-}
-
-proc pin {name layer x1 y1 x2 y2} {
-    box [snap $x1]um [snap $y1]um [snap $x2]um [snap $y2]um
-    label $name c $layer
-    port make
-}
+source layout/draw.tcl
 
 # gate stub from the contact head of a unit to its bus, up (+1) or down (-1)
 proc gate {x pad_edge bus_y direction} {
@@ -61,11 +8,6 @@ proc gate {x pad_edge bus_y direction} {
         vbus metal1 $x [expr {$bus_y - 0.2}] $pad_edge 0.26
     }
     via1 $x $bus_y
-}
-
-proc new_cell {name} {
-    load $name
-    box values 0 0 0 0
 }
 
 # device units, with no Via1 or Metal2 of their own so that the buses can cross them
@@ -82,7 +24,8 @@ set switch_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 4 l 0.5 nf 1 m 1
 set rest_unit [magic::gencell_makecell sg13g2::sg13_hv_nmos w 1.8 l 0.5 nf 1 m 1 \
     topc 1 botc 0 guard 0 doports 0 viasrc 0 viadrn 0 viagate 0]
 set zero_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 17 m 1 nx 1 bar 0 guard 0 doports 0]
-set level_resistor [magic::gencell_makecell sg13g2::rppd w 1 l 40 m 1 nx 1 bar 0 guard 0 doports 0]
+set level_resistor [magic::gencell_makecell sg13g2::rppd w 1 l 58 m 1 nx 1 bar 0 guard 0 doports 0]
+set source_resistor [magic::gencell_makecell sg13g2::rppd w 2 l 24 m 1 nx 1 bar 0 guard 0 doports 0]
 set miller_cap [magic::gencell_makecell sg13g2::cap_cmim w 44 l 44 doports 0]
 
 # offsets from a unit's centre, as the generator draws them: the centre of each outer source and
@@ -254,12 +197,14 @@ rect via2 42.7 171.0 43.3 171.6
 vbus metal3 43.0 170.8 201.8 1.0
 via2 43.0 $vdda_y
 
-# NMOS mirror, M4 (A) and M5 (B) between dummies, in a substrate ring
+# NMOS mirror, M4 (A) and M5 (B) between dummies, in a substrate ring, each side's sources on a
+# bus of its own to its degeneration resistor
 set y 35.0
 set mirror_x 52.5
-set vssa_bus 38.5
-set diode_bus 35.0
-set stage_bus 31.5
+set sa_bus 39.3
+set sb_bus 36.9
+set diode_bus 34.5
+set stage_bus 32.1
 set gate_bus 42.5
 set pattern {D A B B A D}
 for {set i 0} {$i < 6} {incr i} {
@@ -270,17 +215,18 @@ for {set i 0} {$i < 6} {incr i} {
         dummy mirror $x $y 44.5 1
         continue
     }
-    via1 [expr {$x - $strip(mirror)}] $vssa_bus
     if {$unit eq "A"} {
+        via1 [expr {$x - $strip(mirror)}] $sa_bus
         via1 [expr {$x + $strip(mirror)}] $diode_bus
     } else {
+        via1 [expr {$x - $strip(mirror)}] $sb_bus
         via1 [expr {$x + $strip(mirror)}] $stage_bus
     }
     gate $x [expr {$y + $head(mirror)}] $gate_bus 1
 }
 ring psc 46.5 25.9 89.1 45.1 0.6
-hbus metal2 $vssa_bus 46.5 82.7 0.8
-via1 46.8 $vssa_bus
+hbus metal2 $sa_bus 34.6 76.3 0.8
+hbus metal2 $sb_bus 30.6 69.9 0.8
 hbus metal2 $diode_bus 42.6 80.6 0.8
 hbus metal2 $stage_bus 65.5 95.5 0.8
 hbus metal2 $gate_bus 42.6 91.0 0.8
@@ -292,11 +238,20 @@ via2 90.5 $gate_bus
 via2 95.0 $stage_bus
 
 # level-shift resistor in the mirror's diode, left of the mirror
-place $level_resistor 40.0 35.0
-rect metal2 39.6 54.85 43.4 55.65
-vbus metal2 43.0 $gate_bus 55.65 0.8
+place $level_resistor 40.0 44.0
+rect metal2 39.6 72.85 43.4 73.65
+vbus metal2 43.0 $gate_bus 73.65 0.8
 rect metal2 39.6 14.35 43.4 15.15
 vbus metal2 43.0 14.35 $diode_bus 0.8
+
+# degeneration resistors R3 (A, x = 35) and R4 (B, x = 31), upright side by side in the same
+# orientation, each top end on its source bus and each bottom end down to the driver ring (VSSA)
+place $source_resistor 35.0 [expr {$sa_bus + 0.4 - 12.65}]
+place $source_resistor 31.0 [expr {$sb_bus + 0.4 - 12.65}]
+foreach {x bottom} [list 35.0 [expr {$sa_bus + 0.4 - 25.3}] 31.0 [expr {$sb_bus + 0.4 - 25.3}]] {
+    vbus metal2 $x 10.0 [expr {$bottom + 0.8}] 0.8
+    via1 $x 10.3
+}
 
 # driver, three groups of five two-finger units between substrate tap columns, each unit with its
 # drain in the middle strip and its sources outside

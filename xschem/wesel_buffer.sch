@@ -51,12 +51,12 @@ N 60 60 120 60 {lab=mirror}
 N 120 60 200 60 {lab=mirror}
 N 200 60 200 200 {lab=mirror}
 N 200 200 280 200 {lab=mirror}
-N 120 230 120 300 {lab=vssa}
+N 120 230 120 240 {lab=sa}
 N 120 200 150 200 {lab=vssa}
 N 150 200 150 300 {lab=vssa}
 N 320 -270 320 0 {lab=stage}
 N 320 0 320 170 {lab=stage}
-N 320 230 320 300 {lab=vssa}
+N 320 230 320 240 {lab=sb}
 N 320 200 350 200 {lab=vssa}
 N 350 200 350 300 {lab=vssa}
 N 320 0 460 0 {lab=stage}
@@ -213,13 +213,33 @@ spiceprefix=X
 }
 C {sg13g2_pr/rppd.sym} 120 110 0 0 {name=R2
 w=1e-6
-l=40e-6
+l=58e-6
 b=0
 m=1
 body=vssa
 model=rppd
 spiceprefix=X
 }
+C {sg13g2_pr/rppd.sym} 120 270 0 0 {name=R3
+w=2e-6
+l=24e-6
+b=0
+m=1
+body=vssa
+model=rppd
+spiceprefix=X
+}
+C {sg13g2_pr/rppd.sym} 320 270 0 0 {name=R4
+w=2e-6
+l=24e-6
+b=0
+m=1
+body=vssa
+model=rppd
+spiceprefix=X
+}
+C {lab_wire.sym} 120 235 0 0 {name=l10 lab=sa}
+C {lab_wire.sym} 320 235 0 0 {name=l11 lab=sb}
 C {sg13g2_pr/cap_cmim.sym} 560 60 0 0 {name=C1
 w=44e-6
 l=44e-6
@@ -237,9 +257,14 @@ T {tail, four bias units, 40 uA at tt and 15 uA at slow_cold} 260 -470 0 0 0.2 0
 T {pair in moderate inversion, 800 um2 a side, wide so that its gm holds the mirror's
 mismatch to 0.7 mV sigma at the input, well on VDDA so that it stays saturated at a 0 V input} -60 -270 0 0 0.2 0.2 {}
 T {matched to M2} 360 -270 0 0 0.2 0.2 {}
-T {about 10 kohm, drops M4's drain to the driver's gate level, so that M4 and M5
-see the same Vds and the weak-inversion driver adds no systematic offset} -220 100 0 0 0.2 0.2 {}
-T {mirror, two bias units a side, short enough to keep its pole near 3x unity gain} -120 240 0 0 0.2 0.2 {}
+T {about 14 kohm, 10 kohm plus R3's drop again: holds M4's drain at the driver's gate
+level, so that M4 and M5 see the same Vds and the weak-inversion driver adds no systematic offset} -220 100 0 0 0.2 0.2 {}
+T {mirror, two bias units a side, short enough to keep its pole near 3x unity gain}
+T {R3, R4: source degeneration, about 3 kohm a side, drawn alike side by side. About 60 mV
+at tt and 100 mV at fast_hot, well under M5's Vds at the driver's 0.5 V gate. It cuts the
+mirror's threshold mismatch at the input, one sigma of the offset from 0.53 to 0.38 mV over
+100 samples, for 3 deg of phase margin at fast_hot, where the pair's drain capacitance
+now sees the mirror's higher node resistance} -220 330 0 0 0.2 0.2 {} -120 240 0 0 0.2 0.2 {}
 T {mirror output, matched to M4} 360 230 0 0 0.2 0.2 {}
 T {output source, twenty units, five times the tail, so that the output stage outruns
 the first stage's slew into 5 pF and the driver gate never collapses} 870 -460 0 0 0.2 0.2 {}
