@@ -36,9 +36,6 @@ ac lin 1 1 1
 let r_ladder = mag(v(xdut.xloop.lad))
 let r_ladder_kohm = r_ladder / 1000
 print r_ladder_kohm
-* one named unit's drawn resistance, which the model bench prints from its own deck as well
-let unit_r7a_ohm = @n.xdut.xloop.xladder.xr7a.nr1[r0]
-print unit_r7a_ohm
 set ac_plot = $curplot
 
 save v(out) v(xdut.xloop.lad) v(xdut.xloop.xbuffer.stage) v(xdut.xloop.xbuffer.mirror) v(xdut.xloop.xbuffer.tail) v(vrefh) v(vrefl)
@@ -46,12 +43,14 @@ save v(out) v(xdut.xloop.lad) v(xdut.xloop.xbuffer.stage) v(xdut.xloop.xbuffer.m
 let stop = 256 * hold
 tran 100n $&stop
 echo "# code vout" > lin.dat
+echo "# code vlad" > lad.dat
 let code = 0
 while code < 256
   let at_time = (code + 0.98) * hold
   meas tran value find v(out) at = $&at_time
   meas tran ladder find v(xdut.xloop.lad) at = $&at_time
   echo "$&code $&value" >> lin.dat
+  echo "$&code $&ladder" >> lad.dat
   if code = 3
     let out_3 = value
     let follow_3 = value - ladder

@@ -1,33 +1,83 @@
+import json
+from pathlib import Path
+
+import numpy as np
 import pytest
 
-from wesel.model import Ladder
-from wesel.model_bench import (BenchError, PROBE_CODES, ladder_from_probes, lin_circuit, print_ladder,
-                               read_table, read_values, static_circuit)
+from wesel.model import Buffer, Ladder, predict
+from wesel.model_bench import (BenchError, PROBE_CODES, SOURCE_OHM, agreement, branches, closed, lin_circuit,
+                               lin_run_at_hand, print_ladder, read_table, read_values, solve_ladder,
+                               static_circuit)
 
-LADDER = "xdut.xloop.xladder"
+VREF = 1.2
 
 
-def probe_text(code, unit=9000.0, switch=6.0, drop=None):
-    lines = [f"probe {code}", "at_vrefh = 1.2", "at_vrefl = 0.0"]
+def ladder_nets(resistance, code):
+    """Node voltages of a ladder with the given branch resistances, by nodal analysis, including
+    the reference nodes behind the 2 ohm sources."""
+    names = branches()
+    nets = sorted({net for _, a, b in names for net in (a, b)})
+    index = {net: position for position, net in enumerate(nets)}
+    conductance = np.zeros((len(nets), len(nets)))
+    current = np.zeros(len(nets))
+    for branch in names:
+        if not closed(branch, code):
+            continue
+        name, a, b = branch
+        g = 1.0 / resistance[name]
+        for x, y in ((a, b), (b, a)):
+            conductance[index[x], index[x]] += g
+            conductance[index[x], index[y]] -= g
+    conductance[index["vrefh"], index["vrefh"]] += 1.0 / SOURCE_OHM
+    current[index["vrefh"]] += VREF / SOURCE_OHM
+    conductance[index["vrefl"], index["vrefl"]] += 1.0 / SOURCE_OHM
+    volts = np.linalg.solve(conductance, current)
+    values = {f"at_{net}": float(volts[index[net]]) for net in nets}
+    values["at_source"] = VREF
+    return values
+
+
+def probe_blocks(resistance, drop=None):
+    blocks = {}
+    for code in PROBE_CODES:
+        values = ladder_nets(resistance, code)
+        values.pop(drop, None)
+        blocks[f"probe {code}"] = values
+    return blocks
+
+
+@pytest.fixture
+def drawn():
+    generator = np.random.default_rng(5)
+    resistance = {}
+    for name, _, _ in branches():
+        if name.startswith("switch"):
+            resistance[name] = 5.0 + 2.0 * generator.random()
+        else:
+            resistance[name] = 9000.0 * (1 + 0.002 * generator.standard_normal())
+    return resistance
+
+
+def test_units_and_switches_from_net_voltages(drawn):
+    ladder = solve_ladder(probe_blocks(drawn), VREF)
     legs = [str(bit) for bit in range(8)] + ["t"]
-    names = [f"xr{leg}a" for leg in legs] + [f"xr{leg}b" for leg in legs] + [f"xra{arm}" for arm in range(7)]
-    lines += [f"@n.{LADDER}.{name}.nr1[r_dc] = {unit}" for name in names if name != drop]
-    for index, leg in enumerate(legs):
-        high = leg != "t" and code >> index & 1
-        current = 30e-6 if high else -30e-6
-        rail = 1.2 if high else 0.0
-        end = rail - current * switch
-        lines.append(f"at_leg{leg} = {end}")
-        lines.append(f"at_mid{leg} = {end - current * unit}")
-    return "\n".join(lines)
+    assert ladder.upper == pytest.approx([drawn[f"upper{leg}"] for leg in legs], rel=1e-6)
+    assert ladder.lower == pytest.approx([drawn[f"lower{leg}"] for leg in legs], rel=1e-6)
+    assert ladder.arms == pytest.approx([drawn[f"arm{arm}"] for arm in range(7)], rel=1e-6)
+    assert ladder.switch_high[:8] == pytest.approx([drawn[f"switch_high{bit}"] for bit in range(8)], rel=1e-4)
+    assert ladder.switch_low == pytest.approx([drawn[f"switch_low{leg}"] for leg in legs], rel=1e-4)
 
 
-def test_switches_from_leg_voltages():
-    blocks = read_values("\n".join(probe_text(code) for code in PROBE_CODES))
-    ladder = ladder_from_probes(blocks)
-    assert ladder.switch_high[:8] == pytest.approx([6.0] * 8)
-    assert ladder.switch_low == pytest.approx([6.0] * 9)
-    assert ladder.units() == pytest.approx([9000.0] * 25)
+def test_missing_net_is_an_error(drawn):
+    with pytest.raises(BenchError, match="at_mid3"):
+        solve_ladder(probe_blocks(drawn, drop="at_mid3"), VREF)
+
+
+def test_missing_operating_point_is_an_error(drawn):
+    blocks = probe_blocks(drawn)
+    del blocks[f"probe {PROBE_CODES[1]}"]
+    with pytest.raises(BenchError, match="no operating point"):
+        solve_ladder(blocks, VREF)
 
 
 # the terminating leg's high switch never closes, so only its low switch counts
@@ -46,15 +96,52 @@ def test_printed_switch_is_the_largest(capsys, high, low, worst_high, worst_low)
     assert printed["switch_low_ohm"] == worst_low
 
 
-def test_missing_unit_is_an_error():
-    text = probe_text(PROBE_CODES[0], drop="xr3b") + "\n" + probe_text(PROBE_CODES[1], drop="xr3b")
-    with pytest.raises(BenchError, match="xr3b"):
-        ladder_from_probes(read_values(text))
+def lin_run(tmp_path, seed=1, codes=256):
+    """A bench folder and a finished lin run beside it, as signoff lays them out, and the probe
+    operating points of the same draw."""
+    header = tmp_path / "header.spice"
+    header.write_text("* tt sample 1\n.option seed=1\n.temp 27\n")
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt top a b\nr1 a b 1k\n.ends\n")
+    spec = tmp_path / "spec"
+    directory = spec / "model" / "tt_sample_1"
+    directory.mkdir(parents=True)
+    run = spec / "lin" / "tt_sample_1"
+    run.mkdir(parents=True)
+    (run / "run.sp").write_text(f"* run at tt\n.option seed={seed}\n.temp 27\n.include cells.spice\n"
+                                "xdut a b top\n.control\ntran 1n 1u\n.endc\n.end\n")
+    (run / "cells.spice").write_text(".subckt buf a y\nr1 a y 1\n.ends\n" + netlist.read_text())
+    rows = "".join(f"{code} {code * VREF / 256:.6f}\n" for code in range(codes))
+    (run / "lin.dat").write_text("# code vout\n" + rows)
+    (run / "lad.dat").write_text("# code vlad\n" + rows)
+    probes = {f"probe {code}": {"at_lad": code * VREF / 256} for code in PROBE_CODES}
+    return directory, header, netlist, probes
 
 
-def test_missing_operating_point_is_an_error():
-    with pytest.raises(BenchError, match="no operating point"):
-        ladder_from_probes(read_values(probe_text(PROBE_CODES[0])))
+def test_finished_lin_run_of_the_same_sample_is_read(tmp_path):
+    found = lin_run_at_hand(*lin_run(tmp_path))
+    assert found is not None
+    assert len(found[1]) == 256
+
+
+def test_lin_run_of_another_seed_is_not_read(tmp_path):
+    assert lin_run_at_hand(*lin_run(tmp_path, seed=2)) is None
+
+
+def test_unfinished_lin_run_is_not_read(tmp_path):
+    assert lin_run_at_hand(*lin_run(tmp_path, codes=200)) is None
+
+
+def test_lin_run_of_other_cells_is_not_read(tmp_path):
+    directory, header, netlist, probes = lin_run(tmp_path)
+    netlist.write_text(".subckt top a b\nr1 a b 2k\n.ends\n")
+    assert lin_run_at_hand(directory, header, netlist, probes) is None
+
+
+def test_lin_run_of_another_draw_is_not_read(tmp_path):
+    directory, header, netlist, probes = lin_run(tmp_path)
+    probes[f"probe {PROBE_CODES[0]}"]["at_lad"] += 100e-6
+    assert lin_run_at_hand(directory, header, netlist, probes) is None
 
 
 def test_garbled_value_is_an_error():
@@ -87,3 +174,22 @@ def test_deck_without_control_is_an_error(tmp_path, monkeypatch):
     (tmp_path / "benches" / "lin.sp").write_text("lin\nr1 a 0 1k\n.end\n")
     with pytest.raises(BenchError):
         lin_circuit(tmp_path, "header.spice", "cells.spice")
+
+
+def test_perturbed_transistor_output_moves_agreement_but_not_model():
+    # recorded by signoff sim signoff/wesel.toml model --corner tt, sample 1
+    data = json.loads((Path(__file__).parent / "cases" / "model_tt_sample_1.json").read_text())
+    probes = {f"probe {code}": values for code, values in data["probes"].items()}
+    buffer = Buffer(inputs=np.array(data["buffer"]["inputs"]), errors=np.array(data["buffer"]["errors"]))
+    out = dict(enumerate(data["transistor_out"]))
+    model = predict(solve_ladder(probes, VREF), buffer)
+    _, _, before = agreement(model, out, VREF)
+
+    perturbed = dict(out)
+    for code in (40, 128, 200):
+        perturbed[code] += 0.3 * VREF / 256
+    rebuilt = predict(solve_ladder(probes, VREF), buffer)
+    _, _, after = agreement(rebuilt, perturbed, VREF)
+    assert np.array_equal(rebuilt.out, model.out)
+    assert before < 0.01
+    assert after > 0.25

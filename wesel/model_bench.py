@@ -1,4 +1,4 @@
-"""Model bench: transistor decks with lin's netlist feed the model, which is judged against lin's INL."""
+"""Model bench: block decks in lin's netlist order build the model, which is judged against lin's INL."""
 
 import argparse
 import json
@@ -17,7 +17,11 @@ from wesel.model import (BITS, Buffer, Ladder, code_by_code_error, output_resist
                          thermal_density, thermal_noise_vrms)
 
 LADDER = "xdut.xloop.xladder"
+LAD = "xdut.xloop.lad"
 PROBE_CODES = (85, 170)
+SOURCE_OHM = 2.0
+SWEEP = (1.2, 0.004, -0.001)
+SAME_DRAW = 5e-6
 NOISE_BAND = (1.0, 1e6)
 SPICEINIT = """set num_threads=1
 set ng_nomodcheck
@@ -36,13 +40,6 @@ class BenchError(RuntimeError):
 
 def legs():
     return [str(bit) for bit in range(BITS)] + ["t"]
-
-
-def unit_names():
-    upper = [f"xr{leg}a" for leg in legs()]
-    lower = [f"xr{leg}b" for leg in legs()]
-    arms = [f"xra{arm}" for arm in range(BITS - 1)]
-    return upper, lower, arms
 
 
 def lin_circuit(root, header, netlist):
@@ -74,14 +71,19 @@ def static_circuit(circuit):
     return "\n".join(lines)
 
 
-def unit_keys():
-    upper, lower, arms = unit_names()
-    return [f"@n.{LADDER}.{unit}.nr1[r_dc]" for unit in upper + lower + arms]
+def with_code(circuit, code):
+    fixed, count = re.subn(r"(?m)^\.param code_value = \S+", f".param code_value = {code}", circuit)
+    if count != 1:
+        raise BenchError("lin's circuit does not set code_value once")
+    return fixed
 
 
 def node_names():
-    """Named copies of the leg and rail voltages, so that both decks print the same names."""
-    names = {"at_vrefh": "v(vrefh)", "at_vrefl": "v(vrefl)"}
+    """The ladder's named nets and the reference nodes on both sides of the bench's 2 ohm sources."""
+    names = {"at_source": "v(refh_src)", "at_vrefh": "v(vrefh)", "at_vrefl": "v(vrefl)",
+             "at_lad": f"v({LAD})"}
+    for node in range(BITS - 1):
+        names[f"at_n{node}"] = f"v({LADDER}.n{node})"
     for leg in legs():
         names[f"at_mid{leg}"] = f"v({LADDER}.mid{leg})"
         names[f"at_leg{leg}"] = f"v({LADDER}.leg{leg})"
@@ -92,46 +94,32 @@ def printed(names):
     return ["print " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
 
 
-def with_code(circuit, code):
-    fixed, count = re.subn(r"(?m)^\.param code_value = \S+", f".param code_value = {code}", circuit)
-    if count != 1:
-        raise BenchError("lin's circuit does not set code_value once")
-    return fixed
-
-
 def probe_deck(head, circuit, code):
-    """An operating point at one code, for the ladder without mismatch."""
+    """An operating point at one code, which prints every named net of the ladder."""
     lines = [".control", "op", f"echo probe {code}"]
     lines += [f"let {name} = {vector}" for name, vector in node_names().items()]
-    lines += printed(list(node_names()) + unit_keys())
+    lines += printed(list(node_names()))
     lines += [".endc", ".end"]
     return head + with_code(static_circuit(circuit), code) + "\n".join(lines) + "\n"
 
 
-def transient_deck(head, circuit, control):
-    """lin's own deck, which also reads the legs at the probe codes and lad at every code, at the end of
-    each of lin's holds."""
-    nodes = " ".join(vector for vector in node_names().values() if "xladder" in vector)
-    control, count = re.subn(r"(?m)^tran ", f"save {nodes}\ntran ", control, count=1)
-    body, _, tail = control.rpartition(".endc")
-    if count != 1 or not tail.strip().startswith(".end"):
-        raise BenchError("lin's control section has no single tran or no closing .endc")
-    lines = ["echo units"] + printed(unit_keys())
-    for code in PROBE_CODES:
-        lines += [f"echo probe {code}", f"let at_time = {code + 0.98:g} * hold"]
-        lines += [f"meas tran {name} find {vector} at = $&at_time" for name, vector in node_names().items()]
-        lines += printed(list(node_names()))
-    lines += [
-        'echo "# code lad" > lad.dat',
-        "let code = 0",
-        "while code < 256",
-        "  let at_time = (code + 0.98) * hold",
-        "  meas tran lad_value find v(xdut.xloop.lad) at = $&at_time",
-        '  echo "$&code $&lad_value" >> lad.dat',
-        "  let code = code + 1",
-        "end",
+def sweep_deck(head, circuit):
+    """The buffer's DC transfer: lad held by a source and swept down from full scale, at code 255,
+    where the rest switch is open and every guess sits near full scale."""
+    start, stop, step = SWEEP
+    lines = [
+        f"vforce {LAD} 0 dc {start:g}",
+        ".control",
+        f"dc vforce {start:g} {stop:g} {step:g}",
+        f"wrdata sweep.dat v({LAD}) v(out)",
+        ".endc", ".end",
     ]
-    return head + circuit + body + "\n".join(lines) + "\n.endc\n.end\n"
+    return head + with_code(static_circuit(circuit), 255) + "\n".join(lines) + "\n"
+
+
+def transient_deck(head, circuit, control):
+    """lin's own deck, run here only when lin's run of this sample is not at hand."""
+    return head + circuit + control
 
 
 def ac_deck(head, circuit):
@@ -148,7 +136,7 @@ def ac_deck(head, circuit):
         # ladder impedance at lad and its path to OUT, for the ladder's own thermal noise
         "alter vdda ac = 0", "alter ilad ac = 1",
         f"ac dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
-        "wrdata impedance.dat v(xdut.xloop.lad) v(out)",
+        f"wrdata impedance.dat v({LAD}) v(out)",
 
         "alter ilad ac = 0", "alter vrefh ac = 1",
         f"noise v(out) vrefh dec 20 {NOISE_BAND[0]:g} {NOISE_BAND[1]:g}",
@@ -166,7 +154,8 @@ def run_ngspice(directory, name, text):
     (directory / f"{name}.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise BenchError(f"ngspice {name}.sp exited with {result.returncode}")
-    for pattern in ("Error", "error:", "singular matrix", "gmin stepping", "source stepping"):
+    for pattern in ("Error", "error:", "singular matrix", "gmin stepping", "source stepping",
+                    "Transient op"):
         if pattern in result.stdout or pattern in result.stderr:
             raise BenchError(f"ngspice {name}.sp: '{pattern}' in its log")
     return result.stdout
@@ -178,7 +167,7 @@ def read_values(text):
     current = blocks["start"]
     for line in text.splitlines():
         line = line.strip()
-        if re.match(r"^(probe \d+|units|rejection|noise)$", line):
+        if re.match(r"^(probe \d+|rejection|noise)$", line):
             current = blocks.setdefault(line, {})
             continue
         match = re.match(r"^(\S+)\s+=\s+(\S+)$", line)
@@ -190,52 +179,89 @@ def read_values(text):
     return blocks
 
 
-def ladder_from_probes(blocks):
-    """Unit resistances from the operating point, and each switch from its leg's drop and current."""
-    upper, lower, arms = unit_names()
-    resistance = {}
-    for name, values in blocks.items():
-        if name == "units" or name.startswith("probe "):
-            for unit, key in zip(upper + lower + arms, unit_keys()):
-                if key.lower() in values:
-                    resistance.setdefault(unit, []).append(values[key.lower()])
-    missing = [unit for unit in upper + lower + arms if unit not in resistance]
-    if missing:
-        raise BenchError(f"no resistance printed for {', '.join(missing)}")
+def branches():
+    """Every resistive branch of the ladder as (name, node, node): units, then switches."""
+    units = []
+    for index, leg in enumerate(legs()):
+        top = "n0" if leg == "t" else ("lad" if index == BITS - 1 else f"n{index}")
+        units.append((f"upper{leg}", top, f"mid{leg}"))
+        units.append((f"lower{leg}", f"mid{leg}", f"leg{leg}"))
+    for arm in range(BITS - 1):
+        units.append((f"arm{arm}", "lad" if arm == BITS - 2 else f"n{arm + 1}", f"n{arm}"))
+    switches = [(f"switch_high{bit}", f"leg{bit}", "vrefh") for bit in range(BITS)]
+    switches += [(f"switch_low{leg}", f"leg{leg}", "vrefl") for leg in legs()]
+    return units + switches
 
-    def ohms(unit):
-        return float(np.mean(resistance[unit]))
 
-    switch_high = [math.nan] * (BITS + 1)
-    switch_low = [[] for _ in range(BITS + 1)]
+def closed(branch, code):
+    """A switch conducts when its bit selects its rail; a unit always conducts."""
+    name = branch[0]
+    if name.startswith("switch_high"):
+        return bool(code >> int(name[len("switch_high"):]) & 1)
+    if name.startswith("switch_low"):
+        leg = name[len("switch_low"):]
+        return leg == "t" or not code >> int(leg) & 1
+    return True
+
+
+def solve_ladder(blocks, vref):
+    """Every unit and switch resistance from the named nets' voltages at the probe codes.
+
+    Each net's currents sum to zero, and the current into VREFH and out of VREFL is the drop across
+    the bench's 2 ohm sources, which sets the scale. The conductances are the least-squares solution
+    of those equations over both codes; an open switch is taken as carrying no current.
+    """
+    names = branches()
+    column = {branch[0]: index for index, branch in enumerate(names)}
+    nets = [f"n{node}" for node in range(BITS - 1)] + ["lad"]
+    nets += [f"mid{leg}" for leg in legs()] + [f"leg{leg}" for leg in legs()]
+    rows, right = [], []
     for code in PROBE_CODES:
         values = blocks.get(f"probe {code}")
         if not values:
             raise BenchError(f"no operating point printed at code {code}")
 
-        def get(name):
-            if name not in values:
-                raise BenchError(f"{name} missing at code {code}")
-            return values[name]
+        def volts(net):
+            key = f"at_{net}"
+            if key not in values:
+                raise BenchError(f"{key} missing at code {code}")
+            return values[key]
 
-        for index, leg in enumerate(legs()):
-            end, mid = get(f"at_leg{leg}"), get(f"at_mid{leg}")
-            current = (end - mid) / ohms(f"xr{leg}b")
-            if abs(current) < 1e-9:
-                raise BenchError(f"no current in leg {leg} at code {code}")
-            high = leg != "t" and code >> index & 1
-            rail = get("at_vrefh") if high else get("at_vrefl")
-            if high:
-                switch_high[index] = (rail - end) / current
+        for net in nets + ["vrefh", "vrefl"]:
+            row = np.zeros(len(names))
+            for branch in names:
+                if not closed(branch, code) or net not in branch[1:]:
+                    continue
+                other = branch[2] if branch[1] == net else branch[1]
+                row[column[branch[0]]] += volts(other) - volts(net)
+            rows.append(row)
+            if net == "vrefh":
+                right.append(-(volts("source") - volts("vrefh")) / SOURCE_OHM)
+            elif net == "vrefl":
+                right.append(volts("vrefl") / SOURCE_OHM)
             else:
-                switch_low[index].append((rail - end) / current)
+                right.append(0.0)
+    matrix, right = np.array(rows), np.array(right)
 
-    # the terminating leg never switches high, so its high switch takes the bit legs' mean
-    switch_high[BITS] = float(np.mean(switch_high[:BITS]))
-    return Ladder(upper=[ohms(name) for name in upper], lower=[ohms(name) for name in lower],
-                  arms=[ohms(name) for name in arms], switch_high=switch_high,
-                  switch_low=[float(np.mean(values)) for values in switch_low],
-                  vref=float(os.environ.get("SIGNOFF_VREF", "1.2")))
+    used = list(range(len(names)))
+    scale = np.abs(matrix[:, used]).max(axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(matrix[:, used] / scale, right, rcond=None)
+    if rank < len(used):
+        raise BenchError(f"the probe codes determine only {rank} of {len(used)} conductances")
+    conductance = dict.fromkeys(column, math.nan)
+    for index, value in zip(used, solution / scale):
+        conductance[names[index][0]] = value
+    if any(not value > 0 for value in conductance.values()):
+        raise BenchError("a solved conductance is not positive")
+    ohms = {key: 1.0 / value for key, value in conductance.items()}
+
+    switch_high = [ohms[f"switch_high{bit}"] for bit in range(BITS)]
+    return Ladder(upper=[ohms[f"upper{leg}"] for leg in legs()],
+                  lower=[ohms[f"lower{leg}"] for leg in legs()],
+                  arms=[ohms[f"arm{arm}"] for arm in range(BITS - 1)],
+                  switch_high=switch_high + [float(np.mean(switch_high))],
+                  switch_low=[ohms[f"switch_low{leg}"] for leg in legs()], vref=vref,
+                  source_high=SOURCE_OHM, source_low=SOURCE_OHM)
 
 
 def read_table(path, columns):
@@ -254,13 +280,14 @@ def read_table(path, columns):
     return table
 
 
-def buffer_from_records(out, lad):
-    """V(OUT) - V(lad) against V(lad), read at the end of every code's hold."""
-    codes = sorted(set(out) & set(lad))
-    if len(codes) < lin.CODES:
-        raise BenchError(f"lad read at {len(codes)} codes, not {lin.CODES}")
-    inputs = np.array([lad[code] for code in codes])
-    return Buffer(inputs=inputs, errors=np.array([out[code] for code in codes]) - inputs)
+def buffer_from_sweep(path):
+    """V(OUT) - V(lad) against V(lad), from the DC sweep's wrdata columns."""
+    table = read_table(path, 4)
+    inputs, outputs = table[:, 1], table[:, 3]
+    expected = int(round((SWEEP[1] - SWEEP[0]) / SWEEP[2])) + 1
+    if len(inputs) != expected:
+        raise BenchError(f"{path.name} holds {len(inputs)} points, not {expected}")
+    return Buffer(inputs=inputs, errors=outputs - inputs)
 
 
 def ladder_noise_at_out(directory, temperature_c):
@@ -284,6 +311,89 @@ def print_ladder(ladder):
     print(f"ladder_dnl_lsb = {alone.dnl_lsb:.5f}")
 
 
+def subcircuits(text):
+    """Each .subckt block of a netlist by name, as its lines."""
+    blocks, name = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if words and words[0].lower() == ".subckt":
+            name = words[1].lower()
+            blocks[name] = []
+        if name is not None:
+            blocks[name].append(line)
+        if words and words[0].lower() == ".ends":
+            name = None
+    return blocks
+
+
+def lin_run_at_hand(directory, header, netlist, probes):
+    """lin's run of this corner and sample, if it has finished on the same header and cells and
+    draws as this bench's operating points do.
+
+    signoff gives no order between benches, so lin's run may not have ended yet; then this bench
+    runs lin's deck itself and both reach the same records. signoff rewrites a deck and adds the
+    cells that it reaches, so the check compares the header, every cell of this bench's netlist, and
+    lad at the probe codes, which differs by hundreds of microvolts between two draws of the ladder.
+    """
+    run = directory.parent.parent / "lin" / directory.name
+    try:
+        deck = (run / "run.sp").read_text().splitlines()
+        own_header = Path(header).read_text().splitlines()
+        if deck[1:len(own_header)] != own_header[1:]:
+            return None
+        theirs = subcircuits((run / "cells.spice").read_text())
+        ours = subcircuits(Path(netlist).read_text())
+        if any(theirs.get(name) != lines for name, lines in ours.items()):
+            return None
+        out = lin.read_records((run / "lin.dat").read_text().splitlines())
+        lad = lin.read_records((run / "lad.dat").read_text().splitlines())
+    except (OSError, lin.RecordError):
+        return None
+    if len(out) != lin.CODES or len(lad) != lin.CODES:
+        return None
+    if same_draw(lad, probes) > SAME_DRAW:
+        return None
+    return run, out, lad
+
+
+def same_draw(lad, probes):
+    """Largest difference of lad between a transient's record and the probe operating points."""
+    return max(abs(lad[code] - probes[f"probe {code}"]["at_lad"]) for code in PROBE_CODES)
+
+
+def transistor_records(directory, header, netlist, probes, head, circuit, control):
+    """OUT and lad at every code from lin's transient of this sample: lin's own run, or this bench's."""
+    found = lin_run_at_hand(directory, header, netlist, probes)
+    if found:
+        run, out, lad = found
+        print(f"# transistor records from {run}")
+        return out, lad
+    print("# transistor records from this bench's run of lin's deck")
+    run_ngspice(directory, "lin", transient_deck(head, circuit, control))
+    try:
+        out = lin.read_records((directory / "lin.dat").read_text().splitlines())
+        lad = lin.read_records((directory / "lad.dat").read_text().splitlines())
+    except (OSError, lin.RecordError) as error:
+        raise BenchError(f"lin's deck wrote no usable records: {error}") from None
+    if len(out) != lin.CODES or len(lad) != lin.CODES:
+        raise BenchError("lin's deck wrote fewer than 256 codes")
+    return out, lad
+
+
+def model_from_blocks(probes, sweep_path, vref):
+    """The model's prediction, from the ladder's operating points and the buffer's sweep only."""
+    ladder = solve_ladder(probes, vref)
+    buffer = buffer_from_sweep(sweep_path)
+    return ladder, buffer, predict(ladder, buffer)
+
+
+def agreement(prediction, transistor_out, vref):
+    """Endpoint INL difference and the largest code-by-code INL difference, in LSB."""
+    transistor = lin.linearity(transistor_out, vref)
+    return (transistor, abs(prediction.inl_lsb - transistor.inl_lsb),
+            code_by_code_error(prediction.inl, transistor.inl))
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("mode", choices=("model", "ladder"))
@@ -297,30 +407,23 @@ def main(argv=None):
     except KeyError as missing:
         print(f"model_bench: {missing} is not set", file=sys.stderr)
         return 1
+    vref = float(os.environ.get("SIGNOFF_VREF", "1.2"))
 
     osdi = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/ngspice/osdi"
     (directory / ".spiceinit").write_text(SPICEINIT.format(osdi=osdi))
 
     try:
         head, circuit, control = lin_circuit(root, header, netlist)
+        output = "".join(run_ngspice(directory, f"probe_{code}", probe_deck(head, circuit, code))
+                         for code in PROBE_CODES)
+        probes = read_values(output)
         if args.mode == "ladder":
-            output = "".join(run_ngspice(directory, f"probe_{code}", probe_deck(head, circuit, code))
-                             for code in PROBE_CODES)
-            ladder = ladder_from_probes(read_values(output))
-            print_ladder(ladder)
+            print_ladder(solve_ladder(probes, vref))
             return 0
 
-        # lin's transient, read for the model as well
-        blocks = read_values(run_ngspice(directory, "lin", transient_deck(head, circuit, control)))
-        unit = blocks["start"].get("unit_r7a_ohm")
-        if unit is None:
-            raise BenchError("lin's deck did not print the named unit")
-        print(f"unit_r7a_ohm = {unit:.10g}")
-        ladder = ladder_from_probes(blocks)
+        run_ngspice(directory, "sweep", sweep_deck(head, circuit))
+        ladder, buffer, model = model_from_blocks(probes, directory / "sweep.dat", vref)
         print_ladder(ladder)
-        out = lin.read_records((directory / "lin.dat").read_text().splitlines())
-        lad = lin.read_records((directory / "lad.dat").read_text().splitlines())
-        buffer = buffer_from_records(out, lad)
 
         # Rejection and noise at mid-scale, without mismatch as the psrr and noise benches run. With
         # mismatch, an operating point at slow_cold can need gmin stepping, which this bench refuses.
@@ -334,8 +437,9 @@ def main(argv=None):
         rest = math.sqrt(max(noise["onoise_total"] ** 2 - ladder_noise ** 2, 0.0))
         model_ladder_noise = thermal_noise_vrms(output_resistance(ladder, 128), temperature, *NOISE_BAND)
 
-        model = predict(ladder, buffer)
-        transistor = lin.linearity(out, ladder.vref)
+        # the transistor records are read only here, after the model is built
+        out, lad = transistor_records(directory, header, netlist, probes, head, circuit, control)
+        transistor, inl_error, code_error = agreement(model, out, vref)
         print(f"inl_lsb = {model.inl_lsb:.5f}")
         print(f"dnl_lsb = {model.dnl_lsb:.5f}")
         print(f"offset_lsb = {model.offset_lsb:.5f}")
@@ -344,10 +448,11 @@ def main(argv=None):
         print(f"psrr_1m_db = {-rejection['gain_1m']:.3f}")
         print(f"noise_uvrms = {math.hypot(model_ladder_noise, rest) * 1e6:.3f}")
         print(f"ladder_noise_uvrms = {model_ladder_noise * 1e6:.3f}")
+        print(f"same_draw_uv = {same_draw(lad, probes) * 1e6:.3f}")
         print(f"transistor_inl_lsb = {transistor.inl_lsb:.5f}")
         print(f"transistor_dnl_lsb = {transistor.dnl_lsb:.5f}")
-        print(f"inl_err_lsb = {abs(model.inl_lsb - transistor.inl_lsb):.5f}")
-        print(f"inl_code_err_lsb = {code_by_code_error(model.inl, transistor.inl):.5f}")
+        print(f"inl_err_lsb = {inl_error:.5f}")
+        print(f"inl_code_err_lsb = {code_error:.5f}")
 
         # the same comparison with the ladder's mismatch left out and doubled, which must read worse
         for label, factor in (("zeroed", 0.0), ("doubled", 2.0)):
@@ -359,6 +464,7 @@ def main(argv=None):
             "corner": os.environ.get("SIGNOFF_CORNER"), "seed": os.environ.get("SIGNOFF_SEED"),
             "temperature_c": temperature, "ladder": ladder.__dict__,
             "buffer": {"inputs": buffer.inputs.tolist(), "errors": buffer.errors.tolist()},
+            "probes": {str(code): probes[f"probe {code}"] for code in PROBE_CODES},
             "transistor_out": [out[code] for code in range(lin.CODES)],
             "noise_rest_vrms": rest,
         }, indent=1))
