@@ -11,6 +11,8 @@ SEQUENCER := build/seq/wesel_seq.vvp
 TESTPATH_SEQUENCER := build/seq/wesel_seq_testpath.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds build/gds/wesel_core.gds
+# every other leaf has a layout script of its own, layout/NAME.tcl, which writes build/gds/NAME.gds
+LEAF_LAYOUTS := $(patsubst layout/%.tcl,build/gds/%.gds,$(filter-out layout/wesel_core.tcl,$(wildcard layout/wesel_*.tcl)))
 XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 .PHONY: all netlists rtl layout test func signoff crossings mismatch yield rules clean
@@ -21,10 +23,10 @@ netlists: $(NETLISTS)
 
 rtl: $(SEQUENCER) $(TESTPATH_SEQUENCER)
 
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(LEAF_LAYOUTS)
 
 # Magic writes rppd without EXTBlock, which finish_gds.py adds before wesel_core is assembled
-$(LAYOUTS) &: layout/wesel_core.tcl layout/finish_gds.py
+$(LAYOUTS) &: layout/wesel_core.tcl layout/draw.tcl layout/finish_gds.py
 	@mkdir -p build/gds
 	rm -f $(LAYOUTS)
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/wesel_core.tcl > build/gds/magic.log 2>&1 \
@@ -32,6 +34,14 @@ $(LAYOUTS) &: layout/wesel_core.tcl layout/finish_gds.py
 	  && test -s build/gds/wesel_bias.gds && test -s build/gds/wesel_buffer.gds \
 	  || { tail -20 build/gds/magic.log; exit 1; }
 	$(PYTHON) layout/finish_gds.py build/gds
+
+$(LEAF_LAYOUTS): build/gds/%.gds: layout/%.tcl layout/draw.tcl layout/finish_gds.py
+	@mkdir -p build/gds
+	rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > build/gds/$*.log 2>&1 \
+	  && ! grep -q '^Error' build/gds/$*.log && test -s $@ \
+	  || { tail -20 build/gds/$*.log; exit 1; }
+	$(PYTHON) layout/finish_gds.py $@
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
 build/xschem/%.spice: xschem/%.sch xschem/xschemrc
@@ -96,8 +106,8 @@ clean:
 # the project's own measurements of LU.b and the wide-metal spacing rules on the drawn core, and its
 # check that every port's labelled pieces are joined in metal, which LVS cannot see where both
 # pieces tap the substrate
-rules: $(LAYOUTS)
-	for gds in $(LAYOUTS); do \
+rules: $(LAYOUTS) $(LEAF_LAYOUTS)
+	for gds in $(LAYOUTS) $(LEAF_LAYOUTS); do \
 	  $(PYTHON) -m wesel.latchup $$gds && $(PYTHON) -m wesel.metal_spacing $$gds || exit 1; \
 	done
-	$(PYTHON) -m wesel.connectivity $(LAYOUTS)
+	$(PYTHON) -m wesel.connectivity $(LAYOUTS) $(LEAF_LAYOUTS)

@@ -45,13 +45,19 @@ away from each other, so that each row's gate bus runs along its outer edge.
      - 51.4 to 109.2
      - 51.8 to 172.2
    * - mirror
-     - M4 and M5 (2 units each) and 2 dummies, 6.4 um pitch, p-tap ring on VSSA
+     - M4 and M5 (2 units each) and 2 dummies, 6.4 um pitch, p-tap ring on VSSA, each side's
+       sources on a Metal2 bus of its own (y = 39.3 and 36.9) to its degeneration resistor
      - 46.5 to 89.1
      - 25.9 to 45.1
    * - level shift
      - R2, upright beside the mirror
      - 39.3 to 40.7
-     - 14.4 to 55.6
+     - 14.4 to 73.7
+   * - degeneration
+     - R3 (M4's sources) at x = 35 and R4 (M5's sources) at x = 31, upright side by side in the same
+       orientation, each top end on its source bus and each bottom end down to the driver ring
+     - 29.8 to 36.2
+     - 12.0 to 39.7
    * - driver
      - M8 (15 two-finger units) in three groups of five between four p-tap columns, 3.68 um pitch,
        p-tap ring
@@ -139,6 +145,10 @@ Matching
        row is mirrored in y. The dummies are shorted to the ring (gate, source and drain on VDDA).
    * - mirror (M4 A, M5 B)
      - D A B B A D in one row, with the dummies shorted to the p-tap ring.
+   * - degeneration (R3, R4)
+     - Side by side, 4 um apart, the same length and orientation, each on a source bus of its own.
+       They have no dummies of their own. Their random mismatch is part of the offset that lin's
+       samples measure.
    * - bias and copies
      - The source row holds 24 units of the same w and l with one gate bus on vb1. The four tail
        units (M1 of the buffer) sit either side of the central slot and the twenty output-source
@@ -354,3 +364,192 @@ and the lift bus with its pin stay. In a patched copy ``make netlists layout`` b
 found no errors and LVS matched, with lift a port that has nothing on it. The core benches hold
 lift at VSSA, so wesel_core's sign-off cannot see this fault. The macro's sign-off
 (signoff/wesel.toml) carries it and expects the row settle_code0 to fail.
+
+Ladder
+------
+
+The ladder is one cell, wesel_ladder, drawn by layout/wesel_ladder.tcl. Its 29 rppd units (w = 3 um,
+l = 103 um) stand in one row at a 5 um pitch, all in the same orientation, with two dummies tied to
+the p-tap ring at each end. Coordinates are from the centre of the row.
+
+.. image:: wesel_ladder_layout.png
+   :width: 35%
+
+The figure is build/gds/wesel_ladder.gds drawn by ``python3 layout/plot_layout.py
+build/gds/wesel_ladder.gds doc/wesel_ladder_layout.png 420 800`` (2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 18 18
+
+   * - area
+     - contents
+     - x (um)
+     - y (um)
+   * - resistor row
+     - 25 units and 4 dummies, slots -14 to 14, in a p-tap ring
+     - -73.1 to 73.1
+     - -53.6 to 53.6
+   * - upper tracks
+     - Metal3: midt, mid0, mid2, mid4, mid6, n1, n3, n5, lad (lad runs on to the pin at x = 73)
+     - -61 to 73
+     - 54.4 to 84.3
+   * - lower tracks
+     - Metal3: mid1, mid3, mid5, n0, n2, n4, n6, mid7
+     - -61 to 61
+     - -74.8 to -54.4
+   * - upper switch row
+     - legs 1, 5, 7 and 3, column centres at -52.5, -32.5, 2.5 and 37.5
+     - -59.5 to 44.5
+     - 85.9 to 147.5
+   * - lower switch row
+     - legs 0, 4, 6, 2 and the terminating leg, column centres at -57.5, -37.5, 22.5, 42.5, 57.5
+     - -64.5 to 64.5
+     - -147.5 to -85.9
+   * - reference buses
+     - Metal3, 8 um wide, VREFH at y = +-104.5 and VREFL at y = +-133.9, joined between the rows by
+       Metal4 straps (VREFH on the left, VREFL on the right)
+     - -78 to 78
+     - -133.9 to 133.9
+
+Each switch column holds the 40-finger VREFH switch next to the tracks and the 24-finger VREFL
+switch beyond it, both turned 90 degrees, in one p-tap ring. Every point of their N+ Activ lies
+within about 7 um of a tie (LU.b).
+
+The two units of every 2R leg stand mirror-symmetric about the centre, the MSB leg at slots +-1. The
+series units take the slots nearest the centre that the legs leave: Ra6 at the centre, and the pairs
+(Ra5, Ra4), (Ra2, Ra3) and (Ra0, Ra1) at +-2, +-3 and +-4 with opposite signs. A nodal solve with a
+linear gradient of 1% per 100 um across the row gave 0.022 LSB of DNL in this order, against 0.156
+LSB for the units placed in chain order.
+
+Nets alternate between the upper and the lower edge of the row, so every unit reaches both its nets
+from its own two heads and no metal crosses a unit body. Each leg unit drops straight onto its own
+switch drain bus on 2 um Metal2, and both switch rows stand at the same distance from the units, so
+the nine leg wires have the same length. The track that joins the two units of a leg is sized so
+that, with its two stubs, it is 40 squares long in every leg (about 3.5 ohm at 88 mohm a square).
+The node side is not equalised: 1.7 ohm to 2.8 ohm for legs 7 to 0 and 4.2 ohm for the terminating
+leg. These resistances are figures from the geometry, because the sign-off extracts capacitance
+only.
+
+The d and db pins are on Metal2 at the upper and lower edges, vdda at the lower edge, lad on Metal3
+at (72.5, 83.3), vrefh and vrefl on the Metal4 straps and vssa on the ring's left side. Because the
+shifter row stands above the ladder, the lower row's gate lines (legs 6, 4, 2 and 0) and vdda will
+need to run round the ladder when the macro is assembled, or the ladder flipped.
+
+Level shifter
+-------------
+
+The level shifter is one cell, wesel_ls, 21.8 um by 19.4 um, drawn by layout/wesel_ls.tcl and
+placed thirteen times in the macro (the eight bits, the four test enables and the lift).
+Coordinates are from the cell's lower left corner.
+
+.. image:: wesel_ls_layout.png
+   :width: 40%
+
+The figure is build/gds/wesel_ls.gds drawn by ``python3 layout/plot_layout.py
+build/gds/wesel_ls.gds doc/wesel_ls_layout.png 700 630`` (2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 18 18
+
+   * - area
+     - contents
+     - x (um)
+     - y (um)
+   * - rails
+     - Metal1 across the whole width: VSSD (0 to 0.6), VSSA over a p-tap strip (0.9 to 1.7), VDDA
+       over an n-tap strip (17.7 to 18.5), VDDD (18.8 to 19.4)
+     - 0 to 21.8
+     - 0 to 19.4
+   * - VDDD island
+     - M2 at (2.1, 2.75) with a p-tap, under DigiSub, and M1 at (2.1, 16.4) in an n-well of its own
+       on VDDD with an n-tap
+     - 0.3 to 3.9
+     - 0 to 8.8, 15.6 to 17.4
+   * - NMOS row
+     - M14, M12, M6, M5, M8 and M10 at x = 5.8, 8.95, 11.27, 13.73, 16.05 and 19.2
+     - 4.9 to 21.0
+     - 2.4 to 8.4
+   * - PMOS row
+     - M13, M11, M4, M3, M7 and M9 at x = 6.46, 8.51, 10.91, 14.09, 16.50 and 18.54, in one n-well
+       on VDDA
+     - 4.86 to 20.14
+     - 11.3 to 18.8
+   * - channel
+     - Metal2 tracks: in (9.2), inb (9.8), midb and x (10.4), xb and mid (11.0)
+     - 4.9 to 21.0
+     - 9.2 to 11.0
+   * - capacitors
+     - C2 centred at (12.5, 15.3) and C1 at (12.5, 4.1), each over the row whose rail its bottom
+       plate joins
+     - 9.0 to 16.0
+     - 1.25 to 18.5
+
+Without DigiSub over the island, Magic joins VSSD to VSSA through the substrate, and LVS fails on
+the two ports. DigiSub puts M2's body on vssd in the extracted netlist. The island's n-well stands
+1.96 um from the thick-oxide n-well (NW.b1 needs 1.8 um), and the margins at the cell's edges (0.6 um
+for the thin-oxide well, 1.66 um for the thick-oxide well) keep that spacing when shifters abut.
+Neighbouring thick-oxide devices are 0.5 um apart, so each row's ThickGateOx is one region (TGO.e).
+
+The latch is drawn alike on both sides: M3 and M4, and M5 and M6, are mirror images about x = 12.5,
+with their drain risers 1.23 um either side. M3 and M4 share the top of their Activ at the rail, so
+M4's extra 0.5 um of width stands toward the channel. The top-plate landings of C1 and C2 are mirror
+images 2.4 um either side of the axis. out and outb are labelled on their Metal3 risers (x = 19.2
+and 5.8), in on Metal2 at the left edge and the supplies on their rails at the left end.
+
+Test mux
+--------
+
+The test mux is one cell, wesel_testmux, 76.5 um by 420.6 um, drawn by layout/wesel_testmux.tcl.
+The length of the isolation resistor is the script's first setting: 15 um gives 1.97 kohm (Wesel)
+and 7.5 um gives 1.00 kohm (Wesel10) at typical.
+
+.. image:: wesel_testmux_layout.png
+   :width: 20%
+
+The figure is build/gds/wesel_testmux.gds drawn by ``python3 layout/plot_layout.py
+build/gds/wesel_testmux.gds doc/wesel_testmux_layout.png 240 1300`` (2026-12-26).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 44 18 18
+
+   * - area
+     - contents
+     - x (um)
+     - y (um)
+   * - switch row
+     - four 17 um slices (pre1, pre2, buf, lad), the NMOS at x + 3 and the PMOS at x + 8.5 in its
+       own n-well with an n-tap column; every gate head ends at y = 0
+     - -4 to 68.6
+     - -19.6 to 1.6
+   * - buses
+     - Metal2: mid of each slice (-14), atest (-15.5), vdda (-17), vssa (-19.3) over a p-tap strip,
+       with p-tap columns at x = 0, 17, 34, 51 and 68
+     - -4 to 68.6
+     - -19.6 to -13.7
+   * - gate capacitors
+     - two 14 um MIM a filtered slice, the NMOS gate's to VSSA at y = 14 and the PMOS gate's to VDDA
+       at y = 34
+     - 15.2 to 64.4
+     - 4 to 41.6
+   * - resistors
+     - every resistor standing on y = 45: rhigh (pre2) and rppd (buf, lad) over their gate lines,
+       Rpre2 and Riso on the mid lines, Rpre1a and Rpre1b at x = 1 and 5.5
+     - 0.5 to 60
+     - 45 to 384.2
+   * - Cpre1
+     - 26 um MIM over the joined tops of Rpre1a and Rpre1b
+     - -7.85 to 19.35
+     - 372.6 to 399.8
+
+Every resistor is one straight stripe of the schematic's length, because Magic's folded resistor
+extracted as a shorted device of the wrong size (design failure note "Bent resistors from the snake
+generator"). That makes the cell tall and leaves space above y = 90 on the right. Every resistor stands on
+the OUT side of its gate: its lower head joins its slice's mid bus, and the switches hang on the
+atest bus. The gate lines run in Metal2 under their own MIM capacitors. Top plates come down through
+TopMetal1 straps and Via2 to TopVia1 stacks, and bottom plates through Metal5 tabs and Via1 to Via4
+stacks onto the tap columns, so every supply is joined in metal. out is a Metal3 bus at y = 44, the
+enables are on Metal2 at the top edge, out, atest, vdda and vssa at the left edge and lad at the
+right edge. Every NMOS lies within 2.5 um of a p-tap and every PMOS within 3 um of an n-tap.

@@ -1,4 +1,6 @@
-"""Add EXTBlock over the rppd bodies of the GDS that Magic wrote, and assemble wesel_core from both cells."""
+"""Add EXTBlock over the rppd bodies of the GDS that Magic wrote, and assemble wesel_core from both cells.
+
+With one GDS file in place of the folder, it adds EXTBlock to that leaf alone."""
 
 import os
 import sys
@@ -6,14 +8,27 @@ import sys
 import klayout.db as db
 
 PSD = (14, 0)
+NSD = (7, 0)
 POLYRES = (128, 0)
 EXTBLOCK = (111, 0)
 CELLS = ("wesel_bias", "wesel_buffer")
 
 
+def add_nsd(layout):
+    """Magic writes rhigh exactly as rppd, without the nSD that makes it rhigh, so each rhigh cell
+    gets nSD over its pSD."""
+    cells = [cell for cell in layout.each_cell() if cell.name.startswith("rhigh")]
+    for cell in cells:
+        cell.shapes(layout.layer(*NSD)).insert(cell.shapes(layout.layer(*PSD)))
+    return len(cells)
+
+
 def add_extblock(path):
     layout = db.Layout()
     layout.read(path)
+    rhigh = add_nsd(layout)
+    if rhigh:
+        print(f"{path}: nSD on {rhigh} rhigh cells")
     top = layout.top_cell()
     # Magic may write a resistor's implant in a parent cell, so the match is made flat in the top cell
     bodies = db.Region(top.begin_shapes_rec(layout.layer(*POLYRES)))
@@ -39,8 +54,12 @@ def assemble(directory):
 
 
 def main(argv):
+    if len(argv) == 1 and argv[0].endswith(".gds") and os.path.isfile(argv[0]):
+        # a leaf with a script of its own: EXTBlock only
+        print(f"{argv[0]}: EXTBlock on {add_extblock(argv[0])} resistor bodies")
+        return 0
     if len(argv) != 1 or not os.path.isdir(argv[0]):
-        print("usage: finish_gds.py GDS_DIR", file=sys.stderr)
+        print("usage: finish_gds.py GDS_DIR | finish_gds.py LEAF.gds", file=sys.stderr)
         return 2
     directory = argv[0]
     for name in CELLS:

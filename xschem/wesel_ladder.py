@@ -86,19 +86,23 @@ def schematic():
         node = "lad" if bit == 7 else f"n{bit}"
         leg(bit, x0 + pitch * (bit + 1), node, f"d{bit}", f"db{bit}", str(bit))
 
-    # series arms between the bit nodes, dummies at both ends
+    # series arms between the bit nodes, two dummies at each end as in the drawn row
     arm_y = -460
     unit("Rdum1", x0, arm_y, "vssa", "vssa")
     for k in range(7):
         upper = "lad" if k == 6 else f"n{k + 1}"
         unit(f"Ra{k}", x0 + pitch * (k + 1), arm_y, upper, f"n{k}")
     unit("Rdum2", x0 + pitch * 8, arm_y, "vssa", "vssa")
+    # the outer pair last, so that every earlier unit keeps its place in the netlist and its
+    # mismatch draw
+    unit("Rdum3", x0 - 160, arm_y, "vssa", "vssa")
+    unit("Rdum4", x0 + pitch * 8 + 160, arm_y, "vssa", "vssa")
 
     # sizing notes
     text("typed out by wesel_ladder.py beside this file", x0 - 40, -720, 0.25)
     text("unit R is 8.9k at typ. l 103u rather than 104u keeps it\n"
          "under 10k at wcs and 105 C. 2R is two units in series.", x0 - 40, -640)
-    text("dummies, both ends to vssa", x0 + pitch * 8 + 60, -470, 0.25)
+    text("dummies, both ends to vssa", x0 + pitch * 8 + 220, -470, 0.25)
     text("terminating leg: vrefl switch held on,\nso every 2R leg sees the same switch", x0 - 280, -200, 0.25)
     text("vrefh switches 400u: under 10 ohm at ss -20 C 3.0 V\n"
          "(0.75 V overdrive) and at ff 105 C 3.0 V, 0.9 pF gate", x0 - 280, 100, 0.25)

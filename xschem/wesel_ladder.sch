@@ -619,10 +619,36 @@ N 2560 -490 2560 -510 {lab=vssa}
 C {lab_pin.sym} 2560 -510 3 0 {name=l98 sig_type=std_logic lab=vssa}
 N 2560 -430 2560 -410 {lab=vssa}
 C {lab_pin.sym} 2560 -410 1 0 {name=l99 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/rppd.sym} -160 -460 0 0 {name=Rdum3
+w=3u
+l=103u
+model=rppd
+body=vssa
+spiceprefix=X
+b=0
+m=1
+}
+N -160 -490 -160 -510 {lab=vssa}
+C {lab_pin.sym} -160 -510 3 0 {name=l100 sig_type=std_logic lab=vssa}
+N -160 -430 -160 -410 {lab=vssa}
+C {lab_pin.sym} -160 -410 1 0 {name=l101 sig_type=std_logic lab=vssa}
+C {sg13g2_pr/rppd.sym} 2720 -460 0 0 {name=Rdum4
+w=3u
+l=103u
+model=rppd
+body=vssa
+spiceprefix=X
+b=0
+m=1
+}
+N 2720 -490 2720 -510 {lab=vssa}
+C {lab_pin.sym} 2720 -510 3 0 {name=l102 sig_type=std_logic lab=vssa}
+N 2720 -430 2720 -410 {lab=vssa}
+C {lab_pin.sym} 2720 -410 1 0 {name=l103 sig_type=std_logic lab=vssa}
 T {typed out by wesel_ladder.py beside this file} -40 -720 0 0 0.25 0.25 {}
 T {unit R is 8.9k at typ. l 103u rather than 104u keeps it
 under 10k at wcs and 105 C. 2R is two units in series.} -40 -640 0 0 0.3 0.3 {}
-T {dummies, both ends to vssa} 2620 -470 0 0 0.25 0.25 {}
+T {dummies, both ends to vssa} 2780 -470 0 0 0.25 0.25 {}
 T {terminating leg: vrefl switch held on,
 so every 2R leg sees the same switch} -280 -200 0 0 0.25 0.25 {}
 T {vrefh switches 400u: under 10 ohm at ss -20 C 3.0 V

@@ -284,8 +284,8 @@ T {drives one pull-down
 gate only} 160 90 0 0 0.2 0.2 {}
 T {long, so M5 wins
 by more than 5x} 440 -290 0 1 0.2 0.2 {}
-T {wider than M3, so xb wins at power-up
-and M6 still wins by 3.8x} 1120 -290 0 0 0.2 0.2 {}
+T {wider than M3, and M6 still wins by 3.8x. C1 and C2
+set the power-up state, not this width} 1120 -290 0 0 0.2 0.2 {}
 T {wide, with only 1.08 V of
 gate drive at ss and -20 C} 460 90 0 1 0.2 0.2 {}
 T {wide, with only 1.08 V of
