@@ -4,8 +4,8 @@ Wesel 8-bit voltage-output DAC
 Wesel is an 8-bit R-2R DAC hard macro on IHP SG13G2 that sets the reference of a core regulator.
 A code from the 1.2 V core domain sets OUT to code/256 of the 1.2 V reference on VREFH, 4.6875 mV a
 step and 1.1953 V at full scale, into the regulator's 5 pF reference input. The analog part runs
-from the 3.3 V IO rail on thick-oxide devices. Twelve level shifters carry the code and four test
-enables from the core domain to VDDA. The ladder is made of identical 9 kohm rppd units, and each leg
+from the 3.3 V IO rail on thick-oxide devices. Thirteen level shifters carry the code, four test
+enables and the code-0 flag from the core domain to VDDA. The ladder is made of identical 9 kohm rppd units, and each leg
 ends in an NMOS switch pair to VREFH and VREFL. A two-stage Miller buffer built from replicas of one
 PPN bias branch drives OUT. A small sequencer registers the code and, in test mode, steps it once per
 tester strobe and routes either OUT or the bare ladder to an analog test pad. There is no trim, so
@@ -276,13 +276,20 @@ Model
 
 The model (wesel/model.py) solves the ladder's nodal equations at every code from the resistance of
 each of its 25 units and of each switch, with the 2 ohm reference source, and adds the buffer's
-transfer V(OUT) - V(lad). The model bench (wesel/model_bench.py) takes all of these from lin's own
-deck at the corner and sample in hand, with lin's netlist in lin's order, so that every device draws
-the same mismatch as in lin. The bench and lin both print the zero-bias resistance of ladder unit
-xr7a. At tt, sample 1, of the datasheet run both printed 8845.17255 ohm, which agree within 1e-9.
-Rejection and noise come from an AC and a .noise run at code 128 without mismatch. The model's noise
-is the ladder's thermal noise, 4kT times the ladder's output resistance from the nodal solve over
-1 Hz to 1 MHz, summed with the rest of the transistor noise at OUT.
+transfer V(OUT) - V(lad). The model bench (wesel/model_bench.py) builds both from short decks of its
+own at the corner and sample in hand, with lin's netlist in lin's order, so that every device draws
+the same mismatch as in lin. The ladder's resistances come from the voltages of its named nets at
+codes 85 and 170, solved by least squares with the scale set by the drop across the 2 ohm sources,
+together with one leakage current of an open VREFH switch and one of an open VREFL switch, which
+the model injects at each leg's switch node, and the buffer's transfer from a DC sweep of lad, held by a source, from 1.2 V down to 4 mV at code
+255. No device probe is read, because extraction renumbers the drawn ladder's devices. Only then
+does the bench read the transistor OUT of the same sample, from lin's own run of that sample when
+it has ended, or else from its own run of lin's deck, and compares the two INL curves. lad at codes
+85 and 170 agrees between the model's operating points and lin's transient within the figure
+same_draw, which shows the same draw. Rejection and noise come from an AC and a .noise run at code
+128 without mismatch. The model's noise is the ladder's thermal noise, 4kT times the ladder's output
+resistance from the nodal solve over 1 Hz to 1 MHz, summed with the rest of the transistor noise at
+OUT.
 
 .. list-table::
    :header-rows: 1

@@ -329,9 +329,13 @@ extracted and mismatch where the rows ask for it.
      - serious
      - The model's buffer part was read from the same lin transient that it is judged against.
      - The buffer's transfer from a DC sweep of its input in lin's netlist order.
-     - Belongs to the model's rebuild with the drawn ladder, which is not built yet
-       (signoff/pending, ladder_drawn). This change keeps the model bench as it was, except that it
-       reads lin's transient at lin's new hold.
+     - The model bench builds the ladder from the voltages of its named nets at codes 85 and 170
+       (every unit and switch conductance by least squares, the scale from the drop across the 2 ohm
+       reference sources) and the buffer from a DC sweep of lad at code 255, both in lin's netlist
+       order, and reads lin's records only afterwards, for the comparison. pytest: the solve gives a
+       drawn ladder's units to 1e-6 and its switches to 1e-4 from its net voltages, and a 0.3 LSB
+       error added to the recorded transistor OUT at codes 40, 128 and 200 leaves the prediction
+       unchanged while the code-by-code difference rises above 0.25 LSB. MODEL_CI
    * - R20
      - serious
      - wesel_bias's VSSA and vb2 had no metal path to wesel_buffer's, and LVS matched because Magic

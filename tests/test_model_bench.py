@@ -4,7 +4,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from wesel.model import Buffer, Ladder, predict
+from wesel.model import Buffer, Ladder, ladder_output, predict
 from wesel.model_bench import (BenchError, PROBE_CODES, SOURCE_OHM, agreement, branches, closed, lin_circuit,
                                lin_run_at_hand, print_ladder, read_table, read_values, solve_ladder,
                                static_circuit)
@@ -12,9 +12,9 @@ from wesel.model_bench import (BenchError, PROBE_CODES, SOURCE_OHM, agreement, b
 VREF = 1.2
 
 
-def ladder_nets(resistance, code):
-    """Node voltages of a ladder with the given branch resistances, by nodal analysis, including
-    the reference nodes behind the 2 ohm sources."""
+def ladder_nets(resistance, code, leak_high=0.0, leak_low=0.0):
+    """Node voltages of a ladder with the given branch resistances and open-switch leakage, by nodal
+    analysis, including the reference nodes behind the 2 ohm sources."""
     names = branches()
     nets = sorted({net for _, a, b in names for net in (a, b)})
     index = {net: position for position, net in enumerate(nets)}
@@ -31,16 +31,23 @@ def ladder_nets(resistance, code):
     conductance[index["vrefh"], index["vrefh"]] += 1.0 / SOURCE_OHM
     current[index["vrefh"]] += VREF / SOURCE_OHM
     conductance[index["vrefl"], index["vrefl"]] += 1.0 / SOURCE_OHM
+    for leg in [str(bit) for bit in range(8)] + ["t"]:
+        if leg == "t" or not code >> int(leg) & 1:
+            current[index[f"leg{leg}"]] += leak_high
+            current[index["vrefh"]] -= leak_high
+        else:
+            current[index[f"leg{leg}"]] -= leak_low
+            current[index["vrefl"]] += leak_low
     volts = np.linalg.solve(conductance, current)
     values = {f"at_{net}": float(volts[index[net]]) for net in nets}
     values["at_source"] = VREF
     return values
 
 
-def probe_blocks(resistance, drop=None):
+def probe_blocks(resistance, drop=None, leak_high=0.0, leak_low=0.0):
     blocks = {}
     for code in PROBE_CODES:
-        values = ladder_nets(resistance, code)
+        values = ladder_nets(resistance, code, leak_high, leak_low)
         values.pop(drop, None)
         blocks[f"probe {code}"] = values
     return blocks
@@ -66,6 +73,15 @@ def test_units_and_switches_from_net_voltages(drawn):
     assert ladder.arms == pytest.approx([drawn[f"arm{arm}"] for arm in range(7)], rel=1e-6)
     assert ladder.switch_high[:8] == pytest.approx([drawn[f"switch_high{bit}"] for bit in range(8)], rel=1e-4)
     assert ladder.switch_low == pytest.approx([drawn[f"switch_low{leg}"] for leg in legs], rel=1e-4)
+
+
+def test_open_switch_leakage_is_solved_and_modelled(drawn):
+    blocks = probe_blocks(drawn, leak_high=7e-9, leak_low=8e-9)
+    ladder = solve_ladder(blocks, VREF)
+    assert ladder.leak_high == pytest.approx(7e-9, rel=1e-3)
+    assert ladder.leak_low == pytest.approx(8e-9, rel=1e-3)
+    for code in PROBE_CODES:
+        assert ladder_output(ladder, [code])[0] == pytest.approx(blocks[f"probe {code}"]["at_lad"], abs=1e-9)
 
 
 def test_missing_net_is_an_error(drawn):
@@ -177,7 +193,7 @@ def test_deck_without_control_is_an_error(tmp_path, monkeypatch):
 
 
 def test_perturbed_transistor_output_moves_agreement_but_not_model():
-    # recorded by signoff sim signoff/wesel.toml model --corner tt, sample 1
+    # written by wesel.model_bench on the model folder of tt sample 1 of the CI run of 64e2031
     data = json.loads((Path(__file__).parent / "cases" / "model_tt_sample_1.json").read_text())
     probes = {f"probe {code}": values for code, values in data["probes"].items()}
     buffer = Buffer(inputs=np.array(data["buffer"]["inputs"]), errors=np.array(data["buffer"]["errors"]))

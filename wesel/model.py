@@ -14,7 +14,12 @@ BOLTZMANN = 1.380649e-23
 
 @dataclass
 class Ladder:
-    """Resistances in ohm. Index k of a leg list is bit k, and index 8 is the terminating leg."""
+    """Resistances in ohm. Index k of a leg list is bit k, and index 8 is the terminating leg.
+
+    leak_high is the current in ampere that an open VREFH switch lets into its leg, and leak_low the
+    current that an open VREFL switch draws out of it, both at the node between the leg's lower unit
+    and its switches.
+    """
 
     upper: list
     lower: list
@@ -24,6 +29,8 @@ class Ladder:
     vref: float = 1.2
     source_high: float = 2.0
     source_low: float = 2.0
+    leak_high: float = 0.0
+    leak_low: float = 0.0
 
     def units(self):
         return np.array(list(self.upper) + list(self.lower) + list(self.arms))
@@ -83,15 +90,24 @@ def nodal_matrix(ladder, code):
         conductance[a, b] -= g
         conductance[b, a] -= g
 
+    def leg(node, units, rail, switch, leak, source):
+        """A leg of two units and its closed switch, with a current leak into the node between them,
+        drawn from the open switch's rail, folded into the leg's ends."""
+        join(node, rail, units + switch)
+        current[node] += leak * switch / (units + switch)
+        current[rail] += leak * units / (units + switch)
+        current[source] -= leak
+
     # bit legs, two units and the closed switch
     for bit in range(BITS):
+        units = ladder.upper[bit] + ladder.lower[bit]
         if code >> bit & 1:
-            join(bit, HIGH, ladder.upper[bit] + ladder.lower[bit] + ladder.switch_high[bit])
+            leg(bit, units, HIGH, ladder.switch_high[bit], -ladder.leak_low, LOW)
         else:
-            join(bit, LOW, ladder.upper[bit] + ladder.lower[bit] + ladder.switch_low[bit])
+            leg(bit, units, LOW, ladder.switch_low[bit], ladder.leak_high, HIGH)
 
-    # terminating leg and arms
-    join(0, LOW, ladder.upper[BITS] + ladder.lower[BITS] + ladder.switch_low[BITS])
+    # terminating leg, whose VREFH switch never closes, and arms
+    leg(0, ladder.upper[BITS] + ladder.lower[BITS], LOW, ladder.switch_low[BITS], ladder.leak_high, HIGH)
     for arm in range(BITS - 1):
         join(arm + 1, arm, ladder.arms[arm])
 

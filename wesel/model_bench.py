@@ -59,7 +59,12 @@ def lin_circuit(root, header, netlist):
 
 
 def static_circuit(circuit):
-    """lin's circuit with each code bit held at the level of code_value."""
+    """lin's circuit with each code bit held at the level of code_value.
+
+    With the core and the test mux extracted, an operating point at slow_cold can need gmin stepping
+    at the precharge tap of the test mux and at the node between Rz and Cc, so these decks add the
+    same DC path as stab, rshunt of 1e12 ohm, which moves lad by picovolts.
+    """
     lines = []
     for line in circuit.splitlines():
         match = re.match(r"^vc(\d) (c\d) 0 pulse", line)
@@ -68,7 +73,8 @@ def static_circuit(circuit):
             line = (f"vc{bit} {match.group(2)} 0 "
                     f"{{vddd*(floor(code_value/{2**bit})-2*floor(code_value/{2**(bit + 1)}))}}")
         lines.append(line)
-    return "\n".join(lines)
+    lines.append(".option rshunt=1e12")
+    return "\n".join(lines) + "\n"
 
 
 def with_code(circuit, code):
@@ -209,7 +215,9 @@ def solve_ladder(blocks, vref):
 
     Each net's currents sum to zero, and the current into VREFH and out of VREFL is the drop across
     the bench's 2 ohm sources, which sets the scale. The conductances are the least-squares solution
-    of those equations over both codes; an open switch is taken as carrying no current.
+    of those equations over both codes. An open switch leaks, which at 105 C moves a major carry by
+    a few hundredths of an LSB, so the solve also finds one leakage current for every open VREFH
+    switch and one for every open VREFL switch.
     """
     names = branches()
     column = {branch[0]: index for index, branch in enumerate(names)}
@@ -227,13 +235,22 @@ def solve_ladder(blocks, vref):
                 raise BenchError(f"{key} missing at code {code}")
             return values[key]
 
+        open_high = ["t"] + [str(bit) for bit in range(BITS) if not code >> bit & 1]
+        open_low = [str(bit) for bit in range(BITS) if code >> bit & 1]
         for net in nets + ["vrefh", "vrefl"]:
-            row = np.zeros(len(names))
+            row = np.zeros(len(names) + 2)
             for branch in names:
                 if not closed(branch, code) or net not in branch[1:]:
                     continue
                 other = branch[2] if branch[1] == net else branch[1]
                 row[column[branch[0]]] += volts(other) - volts(net)
+            if net.startswith("leg"):
+                row[-2] = 1.0 if net[3:] in open_high else 0.0
+                row[-1] = -1.0 if net[3:] in open_low else 0.0
+            elif net == "vrefh":
+                row[-2] = -len(open_high)
+            elif net == "vrefl":
+                row[-1] = len(open_low)
             rows.append(row)
             if net == "vrefh":
                 right.append(-(volts("source") - volts("vrefh")) / SOURCE_OHM)
@@ -243,14 +260,12 @@ def solve_ladder(blocks, vref):
                 right.append(0.0)
     matrix, right = np.array(rows), np.array(right)
 
-    used = list(range(len(names)))
-    scale = np.abs(matrix[:, used]).max(axis=0)
-    solution, _, rank, _ = np.linalg.lstsq(matrix[:, used] / scale, right, rcond=None)
-    if rank < len(used):
-        raise BenchError(f"the probe codes determine only {rank} of {len(used)} conductances")
-    conductance = dict.fromkeys(column, math.nan)
-    for index, value in zip(used, solution / scale):
-        conductance[names[index][0]] = value
+    scale = np.abs(matrix).max(axis=0)
+    solution, _, rank, _ = np.linalg.lstsq(matrix / scale, right, rcond=None)
+    if rank < matrix.shape[1]:
+        raise BenchError(f"the probe codes determine only {rank} of {matrix.shape[1]} unknowns")
+    solution = solution / scale
+    conductance = {branch[0]: value for branch, value in zip(names, solution)}
     if any(not value > 0 for value in conductance.values()):
         raise BenchError("a solved conductance is not positive")
     ohms = {key: 1.0 / value for key, value in conductance.items()}
@@ -261,7 +276,8 @@ def solve_ladder(blocks, vref):
                   arms=[ohms[f"arm{arm}"] for arm in range(BITS - 1)],
                   switch_high=switch_high + [float(np.mean(switch_high))],
                   switch_low=[ohms[f"switch_low{leg}"] for leg in legs()], vref=vref,
-                  source_high=SOURCE_OHM, source_low=SOURCE_OHM)
+                  source_high=SOURCE_OHM, source_low=SOURCE_OHM,
+                  leak_high=float(solution[-2]), leak_low=float(solution[-1]))
 
 
 def read_table(path, columns):
