@@ -309,7 +309,11 @@ extracted and mismatch where the rows ask for it.
        Code 3 moved by less than 0.01 uV at the three corners (DC sweep of the buffer). The fault
        that leaves the switch out failed settle_code0 with 0 to 1 at up to 1357 ns at slow_cold
        (patched copy, 2026-12-26). CI26:
-       settle_code0 at most 451 ns (fast_hot sample 2), settle_fine at most 790 ns (slow_cold), full-scale settle at most 384 ns (slow_cold), and the planted fault rest_switch_left_out caught.
+       settle_code0 at most 451 ns (fast_hot sample 2), settle_fine at most 790 ns (slow_cold), full-scale settle at most 384 ns (slow_cold), and the planted fault rest_switch_left_out caught. In the CI run of 64e2031 the fault failed settle_code0 at slow_cold samples 1, 3 and 4 (1097 ns to
+       1409 ns). Those eight runs took 36 minutes of that CI run on two jobs, so the fault now aims at
+       settle_code0_nominal, the same figure at slow_cold without mismatch, one run, which the
+       patched copy failed at 1281 ns (signoff sim signoff/wesel.toml settle --corner slow_cold
+       --samples 0, 2026-12-26).
    * - R16
      - serious
      - Wesel10's bound on V(OUT) - V(lad) over codes 12 to 160 was tighter than the shared buffer.
@@ -335,7 +339,12 @@ extracted and mismatch where the rows ask for it.
        order, and reads lin's records only afterwards, for the comparison. pytest: the solve gives a
        drawn ladder's units to 1e-6 and its switches to 1e-4 from its net voltages, and a 0.3 LSB
        error added to the recorded transistor OUT at codes 40, 128 and 200 leaves the prediction
-       unchanged while the code-by-code difference rises above 0.25 LSB. MODEL_CI
+       unchanged while the code-by-code difference rises above 0.25 LSB. In the CI run of 64e2031 the
+       model and ladder benches stopped at slow_cold on gmin stepping, and the model's
+       code-by-code difference was 0.027 to 0.029 LSB at fast_hot, from open-switch leakage. With
+       rshunt in the model's decks and the leakage solved (7a54da3), the same bench commands on that
+       run's folders gave at most 0.0027 LSB endpoint and 0.0072 LSB code by code, same_draw at
+       most 0.56 uV, and the ladder's own DNL at most 0.0385 LSB.
    * - R20
      - serious
      - wesel_bias's VSSA and vb2 had no metal path to wesel_buffer's, and LVS matched because Magic

@@ -42,83 +42,111 @@ thirteenth level shifter. The fitted codes never see the switch.
 ## Results
 
 The datasheet, doc/datasheet.rst, gives every figure at every corner with its source and run, and
-the curves. This section keeps the short table.
+the curves. This section keeps the short tables.
 
-The buffer and its bias are drawn (doc/layout.rst), and every macro bench simulates their extracted
-netlists (capacitance only), with the rest of the macro as schematics with estimated wire loads. The
-drawn core also has a sign-off configuration of its own, signoff/wesel_core.toml, which judges DRC,
-LVS and the rejection row on the core alone. Limits are the specification's.
+Every leaf is drawn (doc/layout.rst): the bias and the buffer as the core, the ladder, the level
+shifter and the test mux. Every macro bench simulates all five extracted (capacitance only), with
+estimated wire loads only on the nets between the leaves in spice/wesel_analog.spice. Each drawn
+leaf also has a sign-off configuration of its own. Limits are the specification's.
 
-The figures come from `bash .ci/run` on a clean clone of commit 5d1a83d on 2026-12-26 (the CI run),
-which ran lin with 10 fixed-seed mismatch samples a corner, ladder_entry, the model bench and
-settle_code0 with 4, and the rest without mismatch. Each cell gives the worst corner, and the
-sample where mismatch was simulated. The kit draws mismatch in netlist order, so a sample number
-draws differently on the schematic and on the extracted core, and again whenever the extracted
-netlist changes.
+The extracted figures come from `bash .ci/run` on a clean clone of commit 64e2031 on 2026-12-26
+(the CI run), which ran lin with 10 fixed-seed mismatch samples a corner, ladder_entry, the model
+bench and settle_code0 with 4, and the rest without mismatch. In that run the model and ladder
+benches stopped at slow_cold on an operating point that needed gmin stepping, and the model's
+code-by-code row missed at fast_hot. Commit 7a54da3 mends both (design failure note "Model at
+fast_hot and on the extracted leaves"), and the rows marked rerun come from the same bench
+commands run with that commit on the CI run's own folders of the same samples; they were not run
+again through a whole CI run. The schematic figures come from `signoff sim` with `--schematic` on the
+working tree of commit 64e2031, run at low priority beside the CI run (the schematic run,
+2026-12-26). Its model and ladder benches ran with the model bench of 7a54da3. In that run lin
+reached the 30-minute limit of a run in 16 of its 30 runs and the co-simulated benches found no
+sequencer build, so those rows read not run in the schematic column. Each cell gives the worst corner,
+and the sample where mismatch was simulated. The kit draws mismatch in netlist order, so a sample
+number draws differently on the schematic and on the extracted leaves.
 
-| row | limit | extracted, CI run | status |
-|---|---|---|---|
-| INL, codes 3 to 252, with mismatch | at most 1 LSB | 0.140 LSB, fast_hot sample 5 | met |
-| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | 0.178 LSB, fast_hot sample 2 | met |
-| rejection of VDDA ripple at 100 kHz | at least 36 dB | 43.2 dB, slow_cold | met |
-| phase margin into 5 pF | at least 55 deg | 67.3 deg, fast_hot | met |
-| phase margin with the test path and tester load | at least 45 deg | 68.0 deg, fast_hot | met |
-| full-scale settling to 0.5 LSB | at most 1000 ns | 384 ns, slow_cold | met |
-| buffered test path against OUT | at most 0.25 LSB | 0.070 LSB, slow_cold | met |
-| VDDA current, at tt | at most 400 uA | 267.9 uA | met |
-| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 18.2 uVrms, slow_cold | met |
-| rejection at 1 MHz (stretch) | at least 20 dB | 23.2 dB, slow_cold | met |
-| whole macro with its sequencer, at tt | at most 1 LSB | 0.030 LSB | met |
-| whole macro with its sequencer | at most 1 LSB | 0.063 LSB, fast_hot | met |
-| start-up after a 10 us VDDA ramp | at most 10 us | 0.015 us, slow_cold | met |
-| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | 0.0007 LSB, tt sample 1 | met |
-| sequencer testbench failures and unknown outputs after reset (Icarus) | none | 0 and 0 | met |
-| sequencer routed at the slow and fast corners with a 5% derate: setup and hold slack, violations | at least 0 ns, none | 1.632 ns, 0.122 ns, 0 | met |
+| row | limit | schematic run | extracted, CI run | status |
+|---|---|---|---|---|
+| INL, codes 3 to 252, with mismatch | at most 1 LSB | not run | 0.158 LSB, fast_hot sample 1 | met |
+| DNL, codes 3 to 252, with mismatch | at most 0.5 LSB | not run | 0.207 LSB, fast_hot sample 7 | met |
+| rejection of VDDA ripple at 100 kHz | at least 36 dB | 43.4 dB, slow_cold | 43.3 dB, slow_cold | met |
+| phase margin into 5 pF | at least 55 deg | 62.0 deg, fast_hot | 64.0 deg, fast_hot | met |
+| phase margin with the test path and tester load | at least 45 deg | 62.9 deg, fast_hot | 64.7 deg, fast_hot | met |
+| full-scale settling to 0.5 LSB | at most 1000 ns | 395.8 ns, slow_cold | 389.7 ns, slow_cold | met |
+| buffered test path against OUT | at most 0.25 LSB | not run | 0.07 LSB, slow_cold | met |
+| VDDA current, at tt | at most 400 uA | 267.9 uA, tt | 267.9 uA, tt | met |
+| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 17.7 uVrms, slow_cold | 17.7 uVrms, slow_cold | met |
+| rejection at 1 MHz (stretch) | at least 20 dB | 23.4 dB, slow_cold | 23.4 dB, slow_cold | met |
+| whole macro with its sequencer, at tt | at most 1 LSB | not run | 0.0256 LSB, tt | met |
+| whole macro with its sequencer | at most 1 LSB | not run | 0.0659 LSB, fast_hot | met |
+| start-up after a 10 us VDDA ramp | at most 10 us | 0.015 us, slow_cold | 0.015 us, slow_cold | met |
+| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | 0.00394 LSB, slow_cold sample 1 | 0.0027 LSB, fast_hot sample 2 (rerun) | met |
+| sequencer testbench failures (Icarus) | at most 0 count | not run | 0 count, tt | met |
+| sequencer unknown outputs after reset (Icarus) | at most 0 count | not run | 0 count, tt | met |
+| sequencer routed, setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not run | 1.63 ns, tt | met |
+| sequencer routed, hold slack | at least 0 ns | not run | 0.122 ns, tt | met |
+| sequencer routed, violations | at most 0 count | not run | 0 count, tt | met |
 
 Rows of the project's own:
 
-| row | limit | extracted, CI run | status |
-|---|---|---|---|
-| overshoot of the full-scale rise and fall | at most 120 mV | 30.0 mV, fast_hot | met |
-| steps into and out of code 0 to 0.5 LSB, 4 samples | at most 1000 ns | 451 ns, fast_hot sample 2 | met |
-| every step of settle to 0.586 mV | at most 1000 ns | 790 ns, slow_cold | met |
-| gain margin | at least 10 dB | 11.3 dB, fast_hot | met |
-| unity-gain frequency at codes 128 and 252 | at least 7 MHz | 7.8 MHz, slow_cold | met |
-| phase margin with VDDA at 3.0 V | at least 55 deg | 62.1 deg, fast_hot vdd=3.0 | met |
-| ladder test path against lad | at most 0.25 LSB | 0.016 LSB, slow_cold | met |
-| lad shift per ampere of tester current on the ladder path | at least 4 kohm | 7.3 kohm, fast_hot | met |
-| OUT movement at test entry, path change and exit | at most 0.5 LSB | 0.340 LSB, fast_hot sel=0 | met |
-| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | 126.2 us, slow_cold sel=0 | met |
-| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | 0.283 LSB, slow_cold sample 3 | met |
-| clocks from the buffered to the ladder enable after entry | at least 50 | 52 | met |
-| input pair above saturation at codes 0 and 3, both halves, 10 samples | at least 0.05 V | 0.325 V, fast_hot sample 4 | met |
-| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | 0.775 mV, slow_cold, sigma of 10 samples | not met, pending |
-| code after VDDA ramps with VDDD at 0 V | 0 | 0, tt | met |
-| test gates on after VDDA ramps with VDDD at 0 V | 0 | 0, tt | met |
-| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | 0.0022 LSB, fast_hot sample 1 | met |
-| ladder DNL at lad without mismatch (model of the ladder's operating point) | at most 0.05 LSB | 0.032 LSB, fast_hot | met |
-| VREFH and VREFL switch resistance | at most 10 ohm | 6.8 ohm, slow_cold | met |
+| row | limit | schematic run | extracted, CI run | status |
+|---|---|---|---|---|
+| overshoot of the full-scale rise and fall | at most 120 mV | 68.4 mV, fast_hot | 62.1 mV, fast_hot | met |
+| steps into and out of code 0 to 0.5 LSB, 4 samples | at most 1000 ns | 460.0 ns, fast_hot sample 4 | 436.9 ns, fast_hot sample 4 | met |
+| steps into and out of code 0 to 0.5 LSB at slow_cold without mismatch | at most 1000 ns | 395.8 ns, slow_cold | 389.7 ns, slow_cold (settle printed it; the row came after the CI run) | met |
+| every step of settle to 0.586 mV | at most 1000 ns | 807.4 ns, slow_cold | 772.2 ns, slow_cold | met |
+| unity-gain frequency at codes 128 and 252 | at least 7 MHz | 7.38 MHz, slow_cold | 7.61 MHz, slow_cold | met |
+| gain margin | at least 10 dB | 14.0 dB, fast_hot | 13.2 dB, fast_hot | met |
+| phase margin with VDDA at 3.0 V | at least 55 deg | 59.1 deg, fast_hot vdd=3.0 | 60.1 deg, fast_hot vdd=3.0 | met |
+| ladder test path against lad | at most 0.25 LSB | not run | 0.0158 LSB, slow_cold | met |
+| lad shift per ampere of tester current on the ladder path | at least 4 kohm | not run | 7.34 kohm, fast_hot | met |
+| OUT movement at test entry, path change and exit | at most 0.5 LSB | not run | 0.347 LSB, fast_hot sel=1 | met |
+| ATEST within 0.25 LSB of OUT after test_en rises | at most 128 us | not run | 126.2 us, slow_cold sel=0 | met |
+| code after VDDA ramps with VDDD at 0 V | at most 0 code | 0 code, tt | 0 code, tt | met |
+| test gates on after VDDA ramps with VDDD at 0 V | at most 0 count | 0 count, tt | 0 count, tt | met |
+| OUT movement at the change to the ladder path, 4 mismatch samples | at most 0.5 LSB | 0.248 LSB, slow_cold sample 2 | 0.248 LSB, slow_cold sample 4 | met |
+| clocks from the buffered to the ladder enable after entry | at least 50 clocks | not run | 52.0 clocks, tt sel=1 | met |
+| input pair above saturation at codes 0 and 3, both halves, 10 samples | at least 0.05 V | not run | 0.19 V, fast_hot sample 2 | met |
+| buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | not run | 0.477 mV, fast_hot, sigma of 10 samples | met |
+| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | 0.0074 LSB, fast_hot sample 4 | 0.0072 LSB, fast_hot sample 4 (rerun) | met |
+| ladder DNL at lad without mismatch (model of the ladder's operating points) | at most 0.05 LSB | 0.0385 LSB, fast_hot | 0.0385 LSB, fast_hot (rerun) | met |
+| VREFH switch resistance | at most 10 ohm | 6.79 ohm, slow_cold | 6.79 ohm, slow_cold (rerun) | met |
+| VREFL switch resistance | at most 10 ohm | 6.61 ohm, fast_hot | 6.61 ohm, fast_hot (rerun) | met |
 
-The buffer's random offset is a sigma over ten samples. On the earlier netlist the same row read
-0.544 mV and thirty samples gave 0.546 to 0.561 mV (doc/mismatch.rst). The rest switch, the shorter
-Rz and the two-finger driver changed the extracted netlist and with it every device's draw, and the
-new ten samples read above 0.7 mV, with one sample at 1.5 mV, although no device that sets the offset
-changed. The row stands in signoff/pending until a wider pair or mirror brings it back.
+Each drawn leaf alone, from its own configuration in the CI run (extracted) and from `signoff sim`
+with `--schematic` on commit 64e2031 (schematic):
 
-The drawn core alone (`signoff run signoff/wesel_core.toml`, doc/layout.rst) ends in SIGNOFF PASS
-in the CI run, with zero DRC errors and an LVS match on both cells, rows met and both planted faults
-caught. The project's connectivity check finds every port of wesel_bias, wesel_buffer and wesel_core
-joined in metal. The crossings of the specification's ranges (doc/crossings.rst) and the thirty
-mismatch samples a corner (doc/mismatch.rst) were recorded on the design before the rest switch and
-were not run again.
+| row | limit | schematic run | extracted, CI run | status |
+|---|---|---|---|---|
+| core alone: rejection at 100 kHz | at least 36 dB | 43.4 dB, slow_cold | 43.3 dB, slow_cold | met |
+| core alone: phase margin into 5 pF | at least 55 deg | 61.4 deg, fast_hot | 63.0 deg, fast_hot | met |
+| core alone: start-up after a 10 us VDDA ramp | at most 10 us | 0.015 us, slow_cold | 0.015 us, slow_cold | met |
+| ladder alone: DNL at lad, with mismatch | at most 0.5 LSB | 0.219 LSB, slow_cold sample 1 | 0.142 LSB, fast_hot sample 6 | met |
+| ladder alone: DNL at lad, without mismatch, at tt | at most 0.5 LSB | 0.0326 LSB, tt | 0.0268 LSB, tt | met |
+| level shifter alone: propagation delay | at most 20 ns | 6.12 ns, slow_cold | 6.35 ns, slow_cold | met |
+| level shifter alone: break-before-make gap | at least 1 ns | 2.81 ns, tt | 2.94 ns, tt | met |
+| level shifter alone: delay with VDDA at 3.6 V | at most 20 ns | 5.56 ns, fast_hot vdd=3.6 | 5.59 ns, slow_cold vdd=3.6 | met |
+| level shifter alone: gap with VDDA at 3.6 V | at least 1 ns | 2.51 ns, slow_cold vdd=3.6 | 2.64 ns, slow_cold vdd=3.6 | met |
+| level shifter alone: out high after VDDA ramps without VDDD, 8 samples | at most 0 count | 0 count, tt sample 8 | 0 count, tt sample 8 | met |
+| test mux alone: buffered path against OUT | at most 0.25 LSB | 0.086 LSB, slow_cold | 0.086 LSB, slow_cold | met |
+
+The buffer's random offset was 0.775 mV one sigma on the netlist before the mirror's source
+degeneration (design failure note "Random offset of the buffer"), and 0.456 mV to 0.477 mV with it in
+the CI run.
+The crossings of the specification's ranges (doc/crossings.rst) and the thirty mismatch samples a
+corner (doc/mismatch.rst) were recorded on earlier designs and were not run again.
 
 The supply current is bound at tt only, and offset and gain error are reported, not bound (see the
 datasheet).
 
 The project is signed off only when `signoff run` ends in SIGNOFF PASS on every configuration in
-signoff/. In the CI run the core's configuration ended in SIGNOFF PASS and the macro's in SIGNOFF
-OPEN, every failed item being on the pending list, which also keeps the pad's two dantenna parts,
-the leaves not yet drawn and the 10-bit variant.
+signoff/. In the CI run wesel_ladder, wesel_ls and wesel_testmux ended in SIGNOFF PASS. wesel
+ended in SIGNOFF FAIL on the model's and ladder benches' operating points at slow_cold and on the
+planted fault that depends on them, and wesel_core in SIGNOFF FAIL because its fault rz_left_out
+met a guess for a node that the fault removes. Commit 7a54da3 and the one after it mend both, as
+checked by the bench reruns above and by stab on a patched copy of the core (phase margin 44.9 deg
+at tt and 40.6 deg at fast_hot, so the fault is caught); no later whole CI run was made in this
+session. signoff/pending keeps the pad's two dantenna parts, CI's core-seconds and the 10-bit
+variant.
 
 ## Layout
 
@@ -146,15 +174,19 @@ make yield      # the model bench at every corner, then INL and DNL yield over 1
 ```
 
 `bash .ci/run` is the continuous-integration job. It runs `make test`, builds the netlists, the
-sequencer and the layout, runs the rule scripts and the connectivity check, runs `signoff run` whole
-on signoff/wesel.toml (the macro) and signoff/wesel_core.toml (the drawn core alone), and prints each
-configuration's wall time and CPU seconds (user plus system time of every child process), their
-total, signoff/pending and its own running time. The simulations of every configuration together
-are budgeted at about 12,000 core-seconds, of which Wesel and its core may take 9,000. In the CI
-run they took 9,616 on 8 cores, and 10,316 in a later run of commit 53e0347 on the same machine with
-the same figures, over that share. The figure stands in signoff/pending with the attempts made on
-it. The sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the
-bench flow and reads the detailed router's own violation count from its metrics.
+sequencer and every layout, runs the rule scripts and the connectivity check on every drawn cell,
+runs `signoff run` whole on every configuration in signoff/ (the macro, the drawn core and each
+drawn leaf), and prints each configuration's wall time and CPU seconds (user plus system time of
+every child process), their total, signoff/pending and its own running time. The simulations of
+every configuration together are budgeted at about 10,000 core-seconds today and 12,000 with the
+10-bit variant. In the CI run they took 45,985 core-seconds and 132 minutes on this machine's 8
+cores (wesel 44,870 in 128 minutes, wesel_core 102, wesel_ladder 752, wesel_ls 212, wesel_testmux
+48), far over that budget and over the two hours that CI may take. A lin run without mismatch at tt
+took 598 s here on this commit, where the machine of the earlier sessions ran the same bench at
+slow_cold in 103 s to 109 s on a netlist with only the core extracted. The figure stands in
+signoff/pending. The sequencer's flow
+(`bash flow/run.sh`) runs inside the macro's sign-off as the bench flow and reads the detailed
+router's own violation count from its metrics.
 
 | tool | use |
 |---|---|
