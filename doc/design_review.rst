@@ -289,7 +289,10 @@ extracted and mismatch where the rows ask for it.
        configuration took 9,569 CPU seconds (23 min of wall time on 8 cores) and the core's 47,
        9,616 in all, over the 9,000 that the two may take. The figure stands in signoff/pending
        (ci_core_seconds). The model bench repeats twelve of lin's transients, and its rebuild from
-       block decks, which drops those repeats, is the next step.
+       block decks, which drops those repeats, is the next step. The rebuilt model bench reads lin's records of the same sample
+       and takes about 30 s a run. With every leaf drawn and extracted, the CI run of 64e2031 took
+       45,985 core-seconds and 132 minutes on this session's machine, where a lin run takes about
+       600 s, and ci_core_seconds in signoff/pending records it.
    * - R15
      - critical
      - At code 0 the loop rails and the driver's gate winds up to about 1.1 V. Steps out of code 0
