@@ -144,8 +144,10 @@ ended in SIGNOFF FAIL on the model's and ladder benches' operating points at slo
 planted fault that depends on them, and wesel_core in SIGNOFF FAIL because its fault rz_left_out
 met a guess for a node that the fault removes. Commit 7a54da3 and the one after it mend both, as
 checked by the bench reruns above and by stab on a patched copy of the core (phase margin 44.9 deg
-at tt and 40.6 deg at fast_hot, so the fault is caught); no later whole CI run was made in this
-session. signoff/pending keeps the pad's two dantenna parts, CI's core-seconds and the 10-bit
+at tt and 40.6 deg at fast_hot, so the fault is caught). On a clean clone of commit 5c20edf,
+wesel_core ended in SIGNOFF PASS with both faults caught, and `signoff sim signoff/wesel.toml model
+ladder --corner slow_cold` met every model and ladder row (model_inl_code 0.0064 LSB, sample 4).
+No later whole CI run was made in this session. signoff/pending keeps the pad's two dantenna parts, CI's core-seconds and the 10-bit
 variant.
 
 ## Layout
