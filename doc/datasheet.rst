@@ -734,4 +734,5 @@ model's rows in the rerun described above. The following are not met, not simula
   connectivity check stands in and finds every port of every drawn cell joined in metal.
 * The ladder's configuration used about 1,440 core-seconds in its first full run (-j 2),
   because Magic extracts every finger of the ladder's switches as a device of its own (design failure
-  note "Ladder DNL bench over its CPU share"). Its planted fault now runs one corner.
+  note "Ladder DNL bench over its CPU share"). Its planted fault now runs one corner, and the CI run
+  took 752 core-seconds for the configuration.
