@@ -327,6 +327,15 @@ def print_ladder(ladder):
     print(f"ladder_dnl_lsb = {alone.dnl_lsb:.5f}")
 
 
+def lin_records(folder):
+    """OUT and lad at every code, as lin's deck writes them in a run folder."""
+    out = lin.read_records((folder / "lin.dat").read_text().splitlines())
+    lad = lin.read_records((folder / "lad.dat").read_text().splitlines())
+    if len(out) != lin.CODES or len(lad) != lin.CODES:
+        raise lin.RecordError(f"{folder} holds fewer than {lin.CODES} codes")
+    return out, lad
+
+
 def subcircuits(text):
     """Each .subckt block of a netlist by name, as its lines."""
     blocks, name = {}, None
@@ -361,11 +370,8 @@ def lin_run_at_hand(directory, header, netlist, probes):
         ours = subcircuits(Path(netlist).read_text())
         if any(theirs.get(name) != lines for name, lines in ours.items()):
             return None
-        out = lin.read_records((run / "lin.dat").read_text().splitlines())
-        lad = lin.read_records((run / "lad.dat").read_text().splitlines())
+        out, lad = lin_records(run)
     except (OSError, lin.RecordError):
-        return None
-    if len(out) != lin.CODES or len(lad) != lin.CODES:
         return None
     if same_draw(lad, probes) > SAME_DRAW:
         return None
@@ -387,13 +393,9 @@ def transistor_records(directory, header, netlist, probes, head, circuit, contro
     print("# transistor records from this bench's run of lin's deck")
     run_ngspice(directory, "lin", transient_deck(head, circuit, control))
     try:
-        out = lin.read_records((directory / "lin.dat").read_text().splitlines())
-        lad = lin.read_records((directory / "lad.dat").read_text().splitlines())
+        return lin_records(directory)
     except (OSError, lin.RecordError) as error:
         raise BenchError(f"lin's deck wrote no usable records: {error}") from None
-    if len(out) != lin.CODES or len(lad) != lin.CODES:
-        raise BenchError("lin's deck wrote fewer than 256 codes")
-    return out, lad
 
 
 def model_from_blocks(probes, sweep_path, vref):
