@@ -25,3 +25,13 @@ now put such a node halfway between VDDD and 0 V, in benches/decoder_guesses.inc
 guesses.inc and startup both include. An operating point at every code at the three corners, on
 the ladder bench's deck with the extracted core, then needed gmin stepping at 2 of 768 (codes 12 and
 192 at fast_hot), neither of them a code that a bench starts from.
+
+The mirror's source degeneration moved the tail and mirror nodes, and the drawn core's own stab then
+needed ngspice's transient fallback at codes 128 and 252 at slow_cold and fast_hot, with a singular
+matrix at the node between Rz and Cc (``signoff sim signoff/wesel_core.toml stab``, 2026-12-26).
+Guesses for the new source nodes and a tail guess fitted to the operating points (1.41 V plus 0.74
+times the input) were not enough, and a guess on the Rz node itself then broke the planted fault
+rz_left_out in the CI run of 64e2031, because the fault removes that node and ngspice rejected the
+.nodeset. Fix: core_stab carries rshunt=1e12 as stab does, and the guess on the Rz node is gone. The
+core's stab then converged directly at the three corners, and the fault failed the phase-margin row
+at 44.9 deg (tt) and 40.6 deg (fast_hot) on a patched copy.
