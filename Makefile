@@ -5,10 +5,12 @@ PDK := ihp-sg13g2
 export PDK
 
 PYTHON ?= python3
-CELLS := wesel_ls wesel_ladder wesel_bias wesel_buffer wesel_testmux
+CELLS := wesel_ls wesel_ladder wesel_ladder10 wesel_bias wesel_buffer wesel_testmux
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 SEQUENCER := build/seq/wesel_seq.vvp
 TESTPATH_SEQUENCER := build/seq/wesel_seq_testpath.vvp
+SEQUENCER10 := build/seq/wesel_seq10.vvp
+TESTPATH_SEQUENCER10 := build/seq/wesel_seq10_testpath.vvp
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 LAYOUTS := build/gds/wesel_bias.gds build/gds/wesel_buffer.gds build/gds/wesel_core.gds
 # every other leaf has a layout script of its own, layout/NAME.tcl, which writes build/gds/NAME.gds
@@ -19,9 +21,17 @@ XSCHEM_HOME := $(CURDIR)/build/xschem/home
 
 all: netlists rtl
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) build/xschem/wesel_testmux10.spice
 
-rtl: $(SEQUENCER) $(TESTPATH_SEQUENCER)
+# Wesel10's test mux is Wesel's with a 1 kohm isolation resistor in place of 2 kohm, so its netlist
+# is Wesel's with that one length halved, as layout/wesel_testmux.tcl draws it at iso_length 7.5
+build/xschem/wesel_testmux10.spice: build/xschem/wesel_testmux.spice
+	sed -e 's/^\.subckt wesel_testmux /.subckt wesel_testmux10 /' \
+	  -e 's/^\(XRiso out buf_mid vssa rppd w=2e-6\) l=15e-6 /\1 l=7.5e-6 /' $< > $@
+	@test $$(grep -c '^XRiso out buf_mid vssa rppd w=2e-6 l=7.5e-6 ' $@) -eq 1 \
+	  && grep -q '^\.subckt wesel_testmux10 ' $@ || { rm -f $@; exit 1; }
+
+rtl: $(SEQUENCER) $(TESTPATH_SEQUENCER) $(SEQUENCER10) $(TESTPATH_SEQUENCER10)
 
 layout: $(LAYOUTS) $(LEAF_LAYOUTS)
 
@@ -65,6 +75,19 @@ $(TESTPATH_SEQUENCER): rtl/wesel_seq.sv
 	echo '+timescale+1ns/1ns' > $(dir $@)timescale_testpath.cf
 	iverilog -g2012 -c $(dir $@)timescale_testpath.cf -Pwesel_seq.PRE1_CYCLES=1000 -o $@ $<
 
+# Wesel10's sequencer, with the thermometer lines and the low bits on dac[13:0]
+$(SEQUENCER10): rtl/wesel_seq.sv
+	@mkdir -p $(dir $@)
+	echo '+timescale+1ns/1ns' > $(dir $@)timescale10.cf
+	iverilog -g2012 -c $(dir $@)timescale10.cf -Pwesel_seq.WIDTH=10 -o $@ $<
+
+# testpath10's copy, with the same short first precharge as testpath's
+$(TESTPATH_SEQUENCER10): rtl/wesel_seq.sv
+	@mkdir -p $(dir $@)
+	echo '+timescale+1ns/1ns' > $(dir $@)timescale10_testpath.cf
+	iverilog -g2012 -c $(dir $@)timescale10_testpath.cf -Pwesel_seq.WIDTH=10 -Pwesel_seq.PRE1_CYCLES=1000 \
+	  -o $@ $<
+
 test:
 	$(PYTHON) -m pip install -q -r requirements.txt
 	$(PYTHON) -m pytest -q tests
@@ -95,10 +118,12 @@ mismatch: all
 	signoff sim signoff/wesel.toml lin --samples 30 --seed 7 -j $(JOBS) --out build/mismatch
 
 # linearity yield over a thousand drawn ladders a corner, from the unit spread of the model bench's
-# four samples a corner
+# four samples a corner. Wesel10's unit has twice the area, so its draws take that spread over root 2
 yield: all layout
 	signoff sim signoff/wesel.toml model --corner tt,slow_cold,fast_hot -j $(JOBS) --out build/yield
 	$(PYTHON) -m wesel.ladder_yield build/yield/spec/model --draws 1000 --seed 1 | tee build/yield/yield.md
+	$(PYTHON) -m wesel.ladder_yield build/yield/spec/model --draws 1000 --seed 1 --bits 10 \
+	  | tee build/yield/yield10.md
 
 clean:
 	rm -rf build

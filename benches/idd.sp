@@ -6,7 +6,10 @@ idd: VDDA current with the test path off, codes 0, 128 and 255, from a transient
 xdut dac7 dac6 dac5 dac4 dac3 dac2 dac1 dac0 en_pre1 en_pre2 en_buf en_lad
 + vrefh vrefl out atest vdda vssa vddd vssd wesel_analog
 
-vcode code 0 pwl(0 0 20u 0 20.01u 128 40u 128 40.01u 255)
+* each code is held 8 us and read over its last 3 us. Holds of 20 us gave the same 267.9 uA at tt.
+* The code steps in 1 ps, because a slower ramp of the code voltage passes every code between and
+* toggles the low bits hundreds of times
+vcode code 0 pwl(0 0 8u 0 8.000001u 128 16u 128 16.000001u 255)
 .include $ROOT/benches/code_bits.inc
 xbits code c7 c6 c5 c4 c3 c2 c1 c0 vddd code_bits
 ve_pre1 e_pre1 0 0
@@ -18,11 +21,11 @@ ve_lad e_lad 0 0
 
 .control
 save i(vdda)
-tran 50n 60u
+tran 50n 24u
 let supply_ua = -i(vdda) * 1e6
-meas tran idd_code0_ua avg supply_ua from = 15u to = 20u
-meas tran idd_code128_ua avg supply_ua from = 35u to = 40u
-meas tran idd_code255_ua avg supply_ua from = 55u to = 60u
+meas tran idd_code0_ua avg supply_ua from = 5u to = 8u
+meas tran idd_code128_ua avg supply_ua from = 13u to = 16u
+meas tran idd_code255_ua avg supply_ua from = 21u to = 24u
 let idd_ua = idd_code0_ua
 if idd_code128_ua > idd_ua
   let idd_ua = idd_code128_ua

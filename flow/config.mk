@@ -7,6 +7,10 @@ export VERILOG_FILES = $(WESEL_ROOT)/rtl/wesel_seq.sv
 export SDC_FILE = $(WESEL_ROOT)/flow/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 
+# 8 for Wesel, 10 for Wesel10
+SEQUENCER_WIDTH ?= 8
+export VERILOG_TOP_PARAMS = WIDTH $(SEQUENCER_WIDTH)
+
 # timing repair at both corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1

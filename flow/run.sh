@@ -2,8 +2,16 @@
 set -euo pipefail
 : "${FLOW_HOME:?FLOW_HOME must name the flow folder of OpenROAD-flow-scripts}"
 
+width=${1:-8}
+if [[ $width != 8 && $width != 10 ]]; then
+  echo "usage: run.sh [8|10]" >&2
+  exit 2
+fi
+default_out=build/flow
+[[ $width == 8 ]] || default_out=build/flow$width
+
 root=$(pwd)
-out=$(realpath -m "${SIGNOFF_DIR:-build/flow}")
+out=$(realpath -m "${SIGNOFF_DIR:-$default_out}")
 work=$out/orfs
 tcl=$out/tcl
 cores=2
@@ -27,7 +35,7 @@ TCL
 
 orfs=(make -C "$work" -f "$FLOW_HOME/Makefile" --no-print-directory
   DESIGN_CONFIG="$root/flow/config.mk" WORK_HOME="$work" FLOW_TCL_DIR="$tcl"
-  WESEL_ROOT="$root" NUM_CORES=$cores)
+  WESEL_ROOT="$root" SEQUENCER_WIDTH="$width" NUM_CORES=$cores)
 
 # flow
 start=$(date +%s)

@@ -1,20 +1,26 @@
 module wesel_seq #(
+    parameter int WIDTH = 8,
     parameter int PRE1_CYCLES = 6000,
     parameter int PRE2_CYCLES = 300,
-    parameter int SETTLE_CYCLES = 50
+    parameter int SETTLE_CYCLES = 50,
+    localparam int OUTPUTS = WIDTH == 10 ? 14 : 8
 ) (
-    input  logic       clk,
-    input  logic       rst_n,
-    input  logic [7:0] code,
-    input  logic       test_en,
-    input  logic       strobe,
-    input  logic       sel_lad,
-    output logic [7:0] dac,
-    output logic       en_pre1,
-    output logic       en_pre2,
-    output logic       en_buf,
-    output logic       en_lad
+    input  logic               clk,
+    input  logic               rst_n,
+    input  logic [WIDTH-1:0]   code,
+    input  logic               test_en,
+    input  logic               strobe,
+    input  logic               sel_lad,
+    output logic [OUTPUTS-1:0] dac,
+    output logic               en_pre1,
+    output logic               en_pre2,
+    output logic               en_buf,
+    output logic               en_lad
 );
+
+  if (WIDTH != 8 && WIDTH != 10) begin : width_check
+    $error("wesel_seq: WIDTH must be 8 or 10");
+  end
 
   localparam int LONGEST = PRE1_CYCLES > PRE2_CYCLES ?
       (PRE1_CYCLES > SETTLE_CYCLES ? PRE1_CYCLES : SETTLE_CYCLES) :
@@ -67,10 +73,42 @@ module wesel_seq #(
   wire strobe_rise = strobe_sync && !strobe_last;
 
   // code register
-  always_ff @(posedge clk or negedge reset_sync_n) begin
-    if (!reset_sync_n) dac <= 8'd0;
-    else if (!test_mode) dac <= code;
-    else if (strobe_rise) dac <= dac + 8'd1;
+  logic [WIDTH-1:0] current_code, next_code;
+
+  always_comb begin
+    if (!test_mode) next_code = code;
+    else if (strobe_rise) next_code = current_code + 1'b1;
+    else next_code = current_code;
+  end
+
+  if (WIDTH == 8) begin : binary
+    assign current_code = dac;
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+      if (!reset_sync_n) dac <= '0;
+      else dac <= next_code;
+    end
+  end else begin : segmented
+    // Bit R of the thermometer is set when code[9:7] exceeds R, and leg K takes the bit of its rank.
+    // The legs turn on from the middle of the row outwards on alternate sides (3 4 2 5 1 6 0), which
+    // keeps a linear gradient along the row within one leg's error. Each output is decoded from the
+    // next code into a flip-flop of its own to give its level shifter one edge per change.
+    logic [6:0] thermometer;
+
+    for (genvar rank = 0; rank < 7; rank++) begin : ranks
+      assign thermometer[rank] = next_code[9:7] > rank;
+    end
+
+    always_ff @(posedge clk or negedge reset_sync_n) begin
+      if (!reset_sync_n) begin
+        current_code <= '0;
+        dac          <= '0;
+      end else begin
+        current_code <= next_code;
+        dac <= {thermometer[5], thermometer[3], thermometer[1], thermometer[0], thermometer[2],
+                thermometer[4], thermometer[6], next_code[6:0]};
+      end
+    end
   end
 
   // test path sequence

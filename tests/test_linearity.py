@@ -124,3 +124,66 @@ def test_command_prints_figures(tmp_path, capsys):
 
 def test_command_fails_without_records(tmp_path):
     assert main(["lin", str(tmp_path / "absent.dat")]) == 1
+
+
+LSB10 = VREF / 1024
+
+
+def ideal10(step=0.0, at=400, scale=1.0):
+    return {code: (code * scale + (step if code >= at else 0.0)) * LSB10 for code in range(1024)}
+
+
+def test_ten_bit_ideal_ladder_reads_zero():
+    result = linearity(ideal10(), VREF, bits=10)
+    assert result.lsb_v == pytest.approx(1.171875e-3, rel=1e-12)
+    assert result.inl_lsb == pytest.approx(0, abs=1e-9)
+    assert result.dnl_lsb == pytest.approx(0, abs=1e-9)
+    assert min(result.inl) == 12 and max(result.inl) == 1008
+
+
+@pytest.mark.parametrize("step", [0.3, -0.3])
+def test_ten_bit_one_step_error(step):
+    fitted = 1 + step / 996
+    result = linearity(ideal10(step=step), VREF, bits=10)
+    assert result.worst_dnl_code == 399
+    assert result.dnl_lsb == pytest.approx(abs((1 + step) / fitted - 1), abs=1e-6)
+    assert result.worst_inl_code == 400
+    assert result.inl_lsb == pytest.approx(abs(step) * 608 / 996 / fitted, abs=1e-6)
+
+
+def test_ten_bit_gain_error():
+    result = linearity(ideal10(scale=1.01), VREF, bits=10)
+    assert result.gain_error_lsb == pytest.approx(10.24, rel=1e-6)
+
+
+def test_ten_bit_codes_reach_1023():
+    assert read_records(["1023 1.19\n"], bits=10) == {1023: 1.19}
+    with pytest.raises(RecordError):
+        read_records(["1024 1.19\n"], bits=10)
+    with pytest.raises(RecordError):
+        read_records(["300 0.35\n"])
+
+
+def test_ten_bit_needs_its_own_ends():
+    records = ideal10()
+    del records[1008]
+    with pytest.raises(RecordError, match="1008"):
+        endpoint_error(records, VREF, bits=10)
+
+
+def test_command_at_ten_bits(tmp_path, capsys):
+    (tmp_path / "lin.dat").write_text("".join(lines(ideal10(step=0.3))))
+    assert main(["lin", str(tmp_path / "lin.dat"), "--bits", "10"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert list(printed) == ["inl_lsb", "dnl_lsb", "offset_lsb", "gain_error_lsb", "worst_inl_code",
+                             "worst_dnl_code"]
+    assert printed["worst_dnl_code"] == "399"
+    assert float(printed["dnl_lsb"]) == pytest.approx(0.2997, abs=1e-4)
+
+
+def test_command_at_eight_bits_is_the_default(tmp_path, capsys):
+    (tmp_path / "lin.dat").write_text("".join(lines(ideal(step=0.3))))
+    assert main(["lin", str(tmp_path / "lin.dat")]) == 0
+    default = capsys.readouterr().out
+    assert main(["lin", str(tmp_path / "lin.dat"), "--bits", "8"]) == 0
+    assert capsys.readouterr().out == default

@@ -1,7 +1,11 @@
 `timescale 1ns / 1ps
 
-module wesel_seq_tb;
+module wesel_seq_tb #(
+    parameter int WIDTH = 8
+);
 
+  localparam int OUTPUTS = WIDTH == 10 ? 14 : 8;
+  localparam int TOP = (1 << WIDTH) - 1;
   localparam int PRE1_CLOCKS = 6000;
   localparam int PRE2_CLOCKS = 300;
   localparam int BUFFER_HOLD = 50;
@@ -13,12 +17,12 @@ module wesel_seq_tb;
 
   logic clk = 1'b0;
   logic rst_n;
-  logic [7:0] code;
+  logic [WIDTH-1:0] code;
   logic test_en, strobe, sel_lad;
-  wire [7:0] dac;
+  wire [OUTPUTS-1:0] dac;
   wire en_pre1, en_pre2, en_buf, en_lad;
 
-  wesel_seq dut (.*);
+  wesel_seq #(.WIDTH(WIDTH)) dut (.*);
 
   always #10 clk = !clk;
 
@@ -34,8 +38,29 @@ module wesel_seq_tb;
     if (failures <= LISTED) $display("%t  %s", $realtime, what);
   endfunction
 
+  // reference decode
+  function automatic int rank(input int leg);
+    case (leg)
+      3: return 0;
+      4: return 1;
+      2: return 2;
+      5: return 3;
+      1: return 4;
+      6: return 5;
+      default: return 6;
+    endcase
+  endfunction
+
+  function automatic logic [OUTPUTS-1:0] decoded(input logic [WIDTH-1:0] value);
+    logic [6:0] legs;
+
+    if (WIDTH == 8) return value;
+    for (int leg = 0; leg < 7; leg++) legs[leg] = (value >> 7) > rank(leg);
+    return {legs, value[6:0]};
+  endfunction
+
   // reference model
-  logic [7:0] model_dac;
+  logic [WIDTH-1:0] model_code;
   logic model_pre1, model_pre2, model_buf, model_lad;
   logic [2:0] test_seen, strobe_seen, lad_seen;
   int released, test_age;
@@ -44,6 +69,8 @@ module wesel_seq_tb;
   bit strobe_in_precharge, wrapped, held_choice, to_ladder, to_buffer;
   bit exit_pre1, exit_pre2, exit_buffer, exit_ladder, reset_in_test;
   int normal_codes = 0;
+  int steps = 0;
+  logic [7:0] groups_seen = '0;
 
   always @(posedge clk or negedge rst_n) begin : model
     logic test_sync, lad_sync, step;
@@ -54,7 +81,7 @@ module wesel_seq_tb;
       test_age = 0;
       breaking = 1'b0;
       {test_seen, strobe_seen, lad_seen} = '0;
-      {model_dac, model_pre1, model_pre2, model_buf, model_lad} = '0;
+      {model_code, model_pre1, model_pre2, model_buf, model_lad} = '0;
     end else if (released < 2) begin
       // two-flop reset release
       released++;
@@ -72,8 +99,9 @@ module wesel_seq_tb;
         if (model_pre2) exit_pre2 = 1'b1;
         if (model_buf) exit_buffer = 1'b1;
         if (model_lad) exit_ladder = 1'b1;
-        if (code !== model_dac) normal_codes++;
-        model_dac = code;
+        if (code !== model_code) normal_codes++;
+        model_code = code;
+        groups_seen[model_code >> 7] = 1'b1;
         {model_pre1, model_pre2, model_buf, model_lad} = '0;
         test_age = 0;
         breaking = 1'b0;
@@ -82,8 +110,9 @@ module wesel_seq_tb;
 
         if (step) begin
           if (model_pre1 || model_pre2) strobe_in_precharge = 1'b1;
-          if (model_dac == 8'd255) wrapped = 1'b1;
-          model_dac = model_dac + 8'd1;
+          if (model_code == TOP) wrapped = 1'b1;
+          model_code = model_code + 1'b1;
+          steps++;
         end
 
         model_pre1 = test_age <= PRE1_CLOCKS;
@@ -112,13 +141,13 @@ module wesel_seq_tb;
   end
 
   // outputs against the model
-  function automatic void compare(input string name, input logic [7:0] seen,
-                                  input logic [7:0] expected);
+  function automatic void compare(input string name, input logic [13:0] seen,
+                                  input logic [13:0] expected);
     if (seen !== expected) fail($sformatf("%-7s is %0h, model %0h", name, seen, expected));
   endfunction
 
   always @(negedge clk) begin
-    compare("dac", dac, model_dac);
+    compare("dac", dac, decoded(model_code));
     compare("en_pre1", en_pre1, model_pre1);
     compare("en_pre2", en_pre2, model_pre2);
     compare("en_buf", en_buf, model_buf);
@@ -202,11 +231,11 @@ module wesel_seq_tb;
 
   // unknown outputs around reset
   always @(negedge clk) begin : unknowns
-    logic [11:0] outputs;
+    logic [OUTPUTS+3:0] outputs;
 
     outputs = {dac, en_pre1, en_pre2, en_buf, en_lad};
     if (reset_watch)
-      for (int i = 0; i < 12; i++)
+      for (int i = 0; i < OUTPUTS + 4; i++)
         if (outputs[i] === 1'bx || outputs[i] === 1'bz) x_outputs++;
   end
 
@@ -249,10 +278,12 @@ module wesel_seq_tb;
 
   localparam logic [79:0] CODES = {8'd3, 8'd128, 8'd252, 8'd0, 8'd255, 8'd85, 8'd170, 8'd1,
                                     8'd254, 8'd127};
+  localparam logic [99:0] CODES10 = {10'd12, 10'd512, 10'd1008, 10'd0, 10'd1023, 10'd341,
+                                     10'd682, 10'd1, 10'd1022, 10'd511};
 
   task automatic normal_codes_run;
     for (int i = 0; i < 10; i++) begin
-      code = CODES[79 - 8 * i -: 8];
+      code = WIDTH == 10 ? CODES10[99 - 10 * i -: 10] : CODES[79 - 8 * i -: 8];
       clocks(2);
     end
     repeat (20) begin
@@ -269,24 +300,30 @@ module wesel_seq_tb;
     {code, test_en, strobe, sel_lad} = 'x;
     reset_watch = 1'b1;
     clocks(5);
-    code = 8'd3;
+    code = 3;
     {test_en, strobe, sel_lad} = '0;
     release_reset;
 
     normal_codes_run;
+    if (WIDTH == 10)
+      for (int value = 0; value <= TOP; value++) begin
+        code = value;
+        clocks(1);
+      end
 
     // ladder selected before entry, steps in the precharge, wrap on the ladder path
-    code = 8'd250;
+    code = TOP - 5;
     clocks(2);
     sel_lad = 1'b1;
     test_en = 1'b1;
     clocks(100);
-    code = 8'd17;
+    code = 17;
     pulse_strobe(3);
     clocks(PRE1_CLOCKS - 18);
     pulse_strobe(1);
     clocks(300);
     pulse_strobe(4);
+    if (WIDTH == 10) pulse_strobe(TOP + 1);
     sel_lad = 1'b0;
     clocks(30);
     sel_lad = 1'b1;
@@ -300,7 +337,7 @@ module wesel_seq_tb;
     clocks(10);
 
     // buffered entry, ladder asked for during the hold, wrap on the buffered path
-    code = 8'd254;
+    code = TOP - 1;
     sel_lad = 1'b0;
     clocks(3);
     test_en = 1'b1;
@@ -312,7 +349,7 @@ module wesel_seq_tb;
     pulse_strobe(2);
     clocks(10);
     test_en = 1'b0;
-    code = 8'd42;
+    code = 42;
     clocks(10);
 
     // exit in the first precharge after one clock out, then in the second
@@ -330,12 +367,12 @@ module wesel_seq_tb;
     test_en = 1'b1;
     clocks(2000);
     reset_with_noise(4);
-    code = 8'd200;
+    code = 200;
     {test_en, strobe, sel_lad} = 3'b101;
     release_reset;
     clocks(FIRST_CHOICE + 100);
     reset_with_noise(4);
-    code = 8'd99;
+    code = 99;
     {test_en, strobe, sel_lad} = '0;
     release_reset;
 
@@ -352,7 +389,11 @@ module wesel_seq_tb;
     if (!finished) fail($sformatf("run ended at clock %0d before its last step", clock_count));
     covered(normal_codes >= 40, "normal-mode codes");
     covered(strobe_in_precharge, "strobe during the precharge");
-    covered(wrapped, "step from 255 to 0");
+    covered(wrapped, $sformatf("step from %0d to 0", TOP));
+    if (WIDTH == 10) begin
+      covered(groups_seen == 8'hff, "every thermometer count in normal mode");
+      covered(steps > TOP, "a full lap of strobe steps");
+    end
     covered(pre1_full, "full first precharge");
     covered(pre2_full, "full second precharge");
     covered(held_choice, "ladder asked for during the buffered hold");
