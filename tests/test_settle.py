@@ -6,6 +6,7 @@ from wesel.settle import (
     COARSE_BAND,
     FINE_BAND,
     LSB,
+    WIDTHS,
     InvalidRun,
     WaveformError,
     figures,
@@ -164,3 +165,100 @@ def test_command_reads_another_vector(tmp_path, capsys):
     (tmp_path / "settle.dat").write_text("\n".join(lines) + "\n")
     assert main([str(tmp_path / "settle.dat")]) == 1
     assert main([str(tmp_path / "settle.dat"), "--output", "v(atest)"]) == 0
+
+
+LSB10 = 1.2 / 1024
+HEADER10 = "time v(out) " + " ".join(f"v(c{line})" for line in range(13, -1, -1))
+SEQUENCE10 = [0, 1023, 0, 1, 0, 12, 0, 511, 512]
+# decoder rank of the leg at positions 0 to 6, which lines c7 to c13 drive
+LEG_RANKS = [6, 4, 2, 0, 1, 3, 5]
+
+
+def lines10(code):
+    legs = [VDDD * (code >> 7 > rank) for rank in reversed(LEG_RANKS)]
+    return legs + [VDDD * bool(code & 1 << bit) for bit in range(6, -1, -1)]
+
+
+def waveform10(codes=SEQUENCE10, taus=None, hold=3e-6, start=2e-6, step=1e-9, creep=None):
+    taus = taus or [50e-9] * (len(codes) - 1)
+    edges = [start + index * hold for index in range(len(codes) - 1)]
+    lines = [HEADER10]
+    level = value = codes[0] * LSB10
+    segment = -1
+    for index in range(int(round((edges[-1] + hold) / step)) + 1):
+        time = index * step
+        while segment + 1 < len(edges) and time >= edges[segment + 1]:
+            segment += 1
+            level = value
+        code = codes[segment + 1]
+        if segment >= 0:
+            since = time - edges[segment]
+            value = code * LSB10 + (level - code * LSB10) * math.exp(-since / taus[segment])
+            if creep and segment == creep[0]:
+                value += creep[1] * since / hold
+        lines.append(" ".join(f"{number:.9e}" for number in [time, value, *lines10(code)]))
+    return lines
+
+
+def settle_times10(lines):
+    time, columns = read_waveform(lines, width=WIDTHS[10])
+    return measure(time, columns, width=WIDTHS[10])
+
+
+def test_ten_bit_lines_give_every_code_of_the_sequence():
+    edges = settle_times10(waveform10())
+    assert [(edge.start, edge.end) for edge in edges] == list(zip(SEQUENCE10, SEQUENCE10[1:]))
+
+
+def test_ten_bit_full_scale_settles_to_half_its_own_lsb():
+    edges = settle_times10(waveform10())
+    assert edges[0].coarse_s == pytest.approx(50e-9 * math.log(1023 / 0.5), abs=1e-9)
+    assert edges[0].level == pytest.approx(1023 * LSB10, rel=1e-9)
+    assert math.isnan(edges[0].fine_s)
+
+
+@pytest.mark.parametrize("rise, fall", [(100e-9, 60e-9), (60e-9, 100e-9)])
+def test_ten_bit_full_scale_figure_is_the_slower_of_rise_and_fall(rise, fall):
+    taus = [rise, fall] + [10e-9] * 6
+    result = figures(settle_times10(waveform10(taus=taus)), WIDTHS[10])
+    assert result["settle_ns"] == pytest.approx(100 * math.log(1023 / 0.5), abs=1)
+
+
+def test_ten_bit_code_zero_figure_takes_the_slowest_edge_at_code_zero():
+    taus = [10e-9] * 8
+    taus[4] = 150e-9
+    taus[7] = 400e-9
+    result = figures(settle_times10(waveform10(taus=taus)), WIDTHS[10])
+    assert result["settle_code0_ns"] == pytest.approx(150 * math.log(12 / 0.5), abs=1)
+
+
+def test_ten_bit_creep_is_judged_in_its_own_lsb():
+    with pytest.raises(InvalidRun, match="still moves by 0.067 LSB"):
+        settle_times10(waveform10(creep=(1, 0.2 * LSB10)))
+    edges = settle_times10(waveform10(creep=(1, 0.1 * LSB10)))
+    assert edges[1].level == pytest.approx(0.1 * LSB10, abs=1e-6)
+
+
+def test_ten_bit_missing_leg_line_is_an_error():
+    lines = waveform10(codes=[0, 1023, 0], hold=2e-6)
+    names = lines[0].split()
+    dropped = names.index("v(c9)")
+    lines = [" ".join(field for index, field in enumerate(line.split()) if index != dropped) for line in lines]
+    with pytest.raises(WaveformError, match="v\\(c9\\)"):
+        read_waveform(lines, width=WIDTHS[10])
+
+
+def test_ten_bit_command_prints_its_three_figures(tmp_path, capsys):
+    (tmp_path / "settle.dat").write_text("\n".join(waveform10()) + "\n")
+    assert main([str(tmp_path / "settle.dat"), "--bits", "10"]) == 0
+    out = capsys.readouterr().out
+    printed = dict(line.split(" = ") for line in out.splitlines() if " = " in line)
+    assert set(printed) == {"settle_ns", "settle_code0_ns", "overshoot_mv"}
+    assert float(printed["settle_ns"]) == pytest.approx(50 * math.log(1023 / 0.5), abs=1)
+    assert "edge 511 to 512" in out
+
+
+def test_ten_bit_run_read_as_eight_bits_is_refused(tmp_path, capsys):
+    (tmp_path / "settle.dat").write_text("\n".join(waveform10()) + "\n")
+    assert main([str(tmp_path / "settle.dat")]) == 1
+    assert "another width" in capsys.readouterr().err

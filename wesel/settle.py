@@ -3,6 +3,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from dataclasses import dataclass
 
@@ -12,13 +13,38 @@ COARSE_BAND = 0.5 * LSB
 # half an LSB of the 10-bit variant
 FINE_BAND = VREF / 2048
 STILL_WINDOW = 1e-6
-STILL_LIMIT = 0.05 * LSB
 # edges of different bits closer than this are one code change
 EDGE_GROUP = 100e-9
 
 OUTPUT = "v(out)"
 # bits 6 to 2 share one source in the bench
 BIT_WEIGHTS = {"v(c7)": 128, "v(c6)": 124, "v(c1)": 2, "v(c0)": 1}
+
+
+@dataclass(frozen=True)
+class Width:
+    lsb: float
+    full_code: int
+    weights: dict
+    fine_band: float = None
+
+    @property
+    def coarse_band(self):
+        return 0.5 * self.lsb
+
+    @property
+    def still_limit(self):
+        return 0.05 * self.lsb
+
+
+# every leg line of Wesel10 (c13 to c7) is worth 128 codes, whichever leg it turns on
+LEG_WEIGHTS = {f"v(c{line})": 128 for line in range(13, 6, -1)}
+LOW_WEIGHTS = {f"v(c{bit})": 2**bit for bit in range(6, -1, -1)}
+
+WIDTHS = {
+    8: Width(lsb=LSB, full_code=255, weights=BIT_WEIGHTS, fine_band=FINE_BAND),
+    10: Width(lsb=VREF / 1024, full_code=1023, weights={**LEG_WEIGHTS, **LOW_WEIGHTS}),
+}
 
 
 class WaveformError(ValueError):
@@ -38,19 +64,20 @@ class Edge:
     coarse_s: float
     fine_s: float
     overshoot_v: float
+    full_code: int = 255
     delay_s: float = math.nan
     slew_s: float = math.nan
 
     @property
     def full_scale(self):
-        return {self.start, self.end} == {0, 255}
+        return {self.start, self.end} == {0, self.full_code}
 
     @property
     def touches_zero(self):
         return 0 in (self.start, self.end)
 
 
-def read_waveform(lines, output=OUTPUT):
+def read_waveform(lines, output=OUTPUT, width=WIDTHS[8]):
     """Columns by name from wrdata with one time scale and vector names."""
     rows = []
     names = None
@@ -70,23 +97,27 @@ def read_waveform(lines, output=OUTPUT):
     if names is None or len(rows) < 2:
         raise WaveformError("no waveform")
     columns = {name: [row[index] for row in rows] for index, name in enumerate(names)}
-    missing = [name for name in [output, *BIT_WEIGHTS] if name not in columns]
+    missing = [name for name in [output, *width.weights] if name not in columns]
     if missing:
         raise WaveformError(f"missing vectors: {', '.join(missing)}")
+    # an 8-bit read of Wesel10's lines would find wrong codes and still print figures
+    foreign = [name for name in names if re.fullmatch(r"v\(c\d+\)", name) and name not in width.weights]
+    if foreign:
+        raise WaveformError(f"code lines of another width: {', '.join(foreign)}")
     time = columns[names[0]]
     if any(later <= earlier for earlier, later in zip(time, time[1:])):
         raise WaveformError("time does not increase")
     return time, columns
 
 
-def codes_of(columns):
-    high = max(max(columns[name]) for name in BIT_WEIGHTS)
+def codes_of(columns, weights=BIT_WEIGHTS):
+    high = max(max(columns[name]) for name in weights)
     if high < 0.5:
         raise WaveformError(f"bit sources never rise above {high:.3f} V")
     threshold = high / 2
     count = len(next(iter(columns.values())))
     return [
-        sum(weight for name, weight in BIT_WEIGHTS.items() if columns[name][index] > threshold)
+        sum(weight for name, weight in weights.items() if columns[name][index] > threshold)
         for index in range(count)
     ]
 
@@ -124,9 +155,9 @@ def first_reach(time, values, target, rising, first, last):
     return math.nan
 
 
-def measure(time, columns, output=OUTPUT):
+def measure(time, columns, output=OUTPUT, width=WIDTHS[8]):
     out = columns[output]
-    codes = codes_of(columns)
+    codes = codes_of(columns, width.weights)
     starts = find_edges(time, codes)
     if not starts:
         raise WaveformError("the code never changes")
@@ -142,27 +173,29 @@ def measure(time, columns, output=OUTPUT):
         level = out[last]
         still = [out[index] for index in range(first, last + 1) if time[index] >= time[last] - STILL_WINDOW]
         movement = max(still) - min(still)
-        if movement > STILL_LIMIT:
+        if movement > width.still_limit:
             raise InvalidRun(
-                f"{output} still moves by {movement / LSB:.3f} LSB over the last microsecond after {start} to {end}"
+                f"{output} still moves by {movement / width.lsb:.3f} LSB over the last microsecond after {start} to {end}"
             )
 
         rising = end > start
         window = out[first:last + 1]
         overshoot = (max(window) - level) if rising else (level - min(window))
+        fine = last_outside(time, out, level, width.fine_band, first, last) if width.fine_band else math.nan
         edge = Edge(
             time=edge_time,
             start=start,
             end=end,
             level=level,
-            coarse_s=last_outside(time, out, level, COARSE_BAND, first, last) - edge_time,
-            fine_s=last_outside(time, out, level, FINE_BAND, first, last) - edge_time,
+            coarse_s=last_outside(time, out, level, width.coarse_band, first, last) - edge_time,
+            fine_s=fine - edge_time,
             overshoot_v=overshoot,
+            full_code=width.full_code,
         )
         if edge.full_scale:
             initial = out[first - 1]
             step = level - initial
-            moved = first_reach(time, out, initial + math.copysign(LSB, step), rising, first, last)
+            moved = first_reach(time, out, initial + math.copysign(width.lsb, step), rising, first, last)
             slewed = first_reach(time, out, initial + 0.9 * step, rising, first, last)
             edge.delay_s = moved - edge_time
             edge.slew_s = slewed - moved
@@ -170,40 +203,47 @@ def measure(time, columns, output=OUTPUT):
     return edges
 
 
-def figures(edges):
+def figures(edges, width=WIDTHS[8]):
     full = [edge for edge in edges if edge.full_scale]
-    if {(edge.start, edge.end) for edge in full} != {(0, 255), (255, 0)}:
+    if {(edge.start, edge.end) for edge in full} != {(0, width.full_code), (width.full_code, 0)}:
         raise WaveformError("the full-scale rise and fall are not both in the run")
     zero = [edge for edge in edges if edge.touches_zero]
-    return {
+    results = {
         "settle_ns": max(edge.coarse_s for edge in full) * 1e9,
         "settle_code0_ns": max(edge.coarse_s for edge in zero) * 1e9,
-        "settle_fine_ns": max(edge.fine_s for edge in edges) * 1e9,
-        "overshoot_mv": max(edge.overshoot_v for edge in full) * 1e3,
     }
+    if width.fine_band:
+        results["settle_fine_ns"] = max(edge.fine_s for edge in edges) * 1e9
+    results["overshoot_mv"] = max(edge.overshoot_v for edge in full) * 1e3
+    return results
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("waveform", help="wrdata file of the settle bench, relative to $SIGNOFF_DIR if set")
     parser.add_argument("--output", default=OUTPUT, help="vector that settles (default v(out))")
+    parser.add_argument("--bits", type=int, choices=sorted(WIDTHS), default=8)
     args = parser.parse_args(argv)
+    width = WIDTHS[args.bits]
 
     path = os.path.join(os.environ.get("SIGNOFF_DIR", ""), args.waveform)
     try:
         with open(path) as handle:
-            time, columns = read_waveform(handle, args.output)
-        edges = measure(time, columns, args.output)
-        results = figures(edges)
+            time, columns = read_waveform(handle, args.output, width)
+        edges = measure(time, columns, args.output, width)
+        results = figures(edges, width)
     except (OSError, WaveformError, InvalidRun) as error:
         print(f"settle: {error}", file=sys.stderr)
         return 1
 
     for edge in edges:
+        if width.fine_band:
+            bands = f"{edge.coarse_s * 1e9:.1f} ns to 0.5 LSB, {edge.fine_s * 1e9:.1f} ns to 0.586 mV"
+        else:
+            bands = f"{edge.coarse_s * 1e9:.1f} ns to 0.5 LSB ({width.coarse_band * 1e3:.3f} mV)"
         line = (
             f"edge {edge.start} to {edge.end} at {edge.time * 1e6:.3f} us: final {edge.level * 1e3:.3f} mV, "
-            f"{edge.coarse_s * 1e9:.1f} ns to 0.5 LSB, {edge.fine_s * 1e9:.1f} ns to 0.586 mV, "
-            f"overshoot {edge.overshoot_v * 1e3:.3f} mV"
+            f"{bands}, overshoot {edge.overshoot_v * 1e3:.3f} mV"
         )
         if edge.full_scale:
             line += f", delay {edge.delay_s * 1e9:.1f} ns, slew {edge.slew_s * 1e9:.1f} ns"

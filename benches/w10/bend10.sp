@@ -1,4 +1,4 @@
-bend10: the buffer's error V(OUT) - V(lad) over codes 12 to 160 without mismatch, Wesel10
+bend10: the buffer's error V(OUT) - V(lad) over the levels of codes 12 to 160 without mismatch, Wesel10
 .include $ROOT/spice/wesel10_analog.spice
 .include $ROOT/benches/supplies.inc
 .include $ROOT/benches/w10/fixture10.inc
@@ -20,11 +20,13 @@ ve_lad e_lad 0 0
 * extracted, which rshunt gives, as in stab
 .option rshunt=1e12
 
-* the error is static, so a sweep of the code from the operating point at code 12 gives it at every
-* code. Some steps (21 of the 148 at fast_hot) converge only through gmin stepping
+* the error is static and the buffer draws no current at its input, so lad is held by a source and
+* swept over the levels of codes 12 to 160 with the code at 12. No latch flips in the sweep, which
+* through the code would need gmin stepping at a sixth of its steps
+vforce xdut.xloop.lad 0 dc {12*1.2/1024}
 .control
 save v(out) v(xdut.xloop.lad)
-dc vcode 12 160 1
+dc vforce 0.0140625 0.1875 0.001171875
 let error_mv = (v(out) - v(xdut.xloop.lad)) * 1000
 meas dc error_low_mv min error_mv
 meas dc error_high_mv max error_mv
