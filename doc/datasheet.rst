@@ -139,13 +139,8 @@ reaches 0.5 LSB of its final value within 0.015 us of the end of a 10 us VDDA ra
 Electrical characteristics
 --------------------------
 
-Every figure with a limit below comes from ``bash .ci/run`` on a clean clone of commit 64e2031 on
-2026-12-26 (the CI run), with two exceptions. In the CI run the model and ladder benches stopped at
-slow_cold on an operating point that needed gmin stepping, and the model's code-by-code row missed
-at fast_hot. Commit 7a54da3 mends both (design failure note "Model at fast_hot and on the extracted
-leaves"), and the figures marked rerun come from the same two bench commands run with that commit
-on the CI run's own folders, with the same header, netlists and lin records, so the same samples.
-They were not run again through a whole CI run. In the CI run every leaf is simulated from its
+Every figure with a limit below comes from ``bash .ci/run`` on a clean clone of commit fcd5aea on
+2026-12-26 (the CI run). In the CI run every leaf is simulated from its
 drawn and extracted layout (capacitance only), so every macro figure is marked extracted. A corner
 at which no row runs the bench reads "not run". Figures marked model come from the Python model,
 and those marked core from the drawn core alone. The figures that no row of the CI run judges
@@ -242,31 +237,31 @@ Static
      - 8.915 kohm
      - 9.736 kohm
      - 8.150 kohm
-     - extracted, ladder (rerun)
+     - extracted, ladder
    * - largest VREFH switch resistance
      - own, at most 10 ohm
      - 5.7 ohm
      - 6.8 ohm
      - 5.9 ohm
-     - extracted, ladder (rerun)
+     - extracted, ladder
    * - largest VREFL switch resistance
      - own, at most 10 ohm
      - 5.8 ohm
      - 5.5 ohm
      - 6.6 ohm
-     - extracted, ladder (rerun)
+     - extracted, ladder
    * - ladder DNL at lad without mismatch
      - own, at most 0.05 LSB
      - 0.034 LSB
      - 0.033 LSB
      - 0.038 LSB
-     - model, ladder (rerun)
+     - model, ladder
    * - ladder INL at lad without mismatch
      - reported
      - 0.033
      - 0.033
      - 0.035
-     - model, ladder (rerun)
+     - model, ladder
 
 The offset is the endpoint line's value at code 0 less the ideal, and the gain error is the line's
 slope against the ideal step, times 256. Both are untrimmed.
@@ -306,61 +301,61 @@ OUT.
      - 0.0021 LSB
      - 0.0014 LSB
      - 0.0027 LSB
-     - model (rerun)
+     - model
    * - largest code-by-code difference of the two INL curves, 4 samples
      - own, at most 0.01 LSB
      - 0.0060 LSB
      - 0.0064 LSB
      - 0.0072 LSB
-     - model (rerun)
+     - model
    * - the same with the ladder's mismatch left out, least of 4 samples
      - must exceed 0.01 LSB
      - 0.031
      - 0.032
      - 0.032
-     - model (rerun)
+     - model
    * - the same with the ladder's mismatch doubled, least of 4 samples
      - must exceed 0.01 LSB
      - 0.021
      - 0.022
      - 0.022
-     - model (rerun)
+     - model
    * - model INL, worst of 4 samples
      - at most 1 LSB
      - 0.116
      - 0.113
      - 0.159
-     - model (rerun)
+     - model
    * - model DNL, worst of 4 samples
      - at most 0.5 LSB
      - 0.147
      - 0.146
      - 0.151
-     - model (rerun)
+     - model
    * - unit spread, one sigma within a sample
      - reported
      - 0.067 to 0.098%
      - 0.067 to 0.098%
      - 0.067 to 0.098%
-     - model (rerun)
+     - model
    * - rejection at 100 kHz
      - at least 36 dB
      - 44.6 dB
      - 43.3 dB
      - 45.4 dB
-     - model (rerun)
+     - model
    * - output noise, 1 Hz to 1 MHz
      - at most 60 uVrms
      - 16.5 uVrms
      - 17.7 uVrms
      - 17.2 uVrms
-     - model (rerun)
+     - model
    * - of which the ladder's thermal noise
      - reported
      - 12.2 uVrms
      - 11.7 uVrms
      - 13.1 uVrms
-     - model (rerun)
+     - model
 
 Linearity yield
 ~~~~~~~~~~~~~~~
@@ -678,12 +673,259 @@ cell joined in metal.
    The drawn core, wesel_bias and wesel_buffer (``python3 layout/plot_layout.py`` after
    ``make layout``).
 
+Wesel10, the 10-bit variant
+---------------------------
+
+Wesel10 is the 10-bit member of the family, for a regulator that needs 1.171875 mV steps. OUT is
+code/1024 of VREFH. It shares the bias, the buffer, the level-shifter cell and the test mux with
+Wesel, and has its own ladder (wesel_ladder10), analog top (spice/wesel10_analog.spice) and
+configuration (signoff/wesel10.toml). Its pins are Wesel's, with code[9:0] in place of code[7:0].
+
+The ladder is segmented. The top three bits are decoded into seven thermometer legs, each two units
+in series from lad to a switch pair. Bits 6 to 0 form a 7-bit R-2R section whose top node joins lad
+through one series unit, so that it presents 2R to lad like an eighth leg, and OUT is
+(128 T + D)/1024 of VREFH, where T is the number of legs on VREFH and D the 7-bit code. The 37 units
+are rppd, w 4.24 um and l 145.5 um, twice the area of Wesel's unit at the same resistance (8913.5
+ohm against 8914.4 ohm at tt), which halves the variance of each leg. The 15 switch pairs have
+Wesel's sizes. The schematic is typed out by xschem/wesel_ladder10.py, with the 7-bit section
+placed under the middle leg.
+
+The sequencer (rtl/wesel_seq.sv at WIDTH 10) registers the seven thermometer lines and the seven low
+bits, so that each of the eighteen level shifters (seven lines, seven bits, four enables) sees one
+edge from one register. The legs turn on from the middle of the row outwards on alternate sides, in
+the order of position 3, 4, 2, 5, 1, 6, 0, which keeps a linear gradient of sheet resistance within
+one leg's error. In test mode a strobe steps the code by one, wrapping from 1023 to 0. The code-0
+flag of the buffer's rest switch is decoded from the first leg's line and the seven bits. The test
+mux's isolation resistor is 1 kohm (2 kohm in Wesel), so that the buffered path reads within
+0.25 LSB of 10 bits into the tester's 10 Mohm.
+
+The segmented ladder and the 1 kohm test mux are not drawn yet, so every Wesel10 bench simulates them
+from their schematics, with the shared bias, buffer and level shifter extracted as in Wesel.
+
+Every figure in the table below comes from the CI run (signoff/wesel10.toml, without mismatch).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - phase margin into 5 pF, worst of codes 12, 512 and 1008
+     - at least 55 deg
+     - 70.0 deg
+     - 70.9 deg
+     - 64.3 deg
+   * - phase margin with the test path and tester load
+     - at least 45 deg
+     - 72.1 deg
+     - 72.8 deg
+     - 66.7 deg
+   * - gain margin, worst of codes 12, 512 and 1008 (own row)
+     - at least 10 dB
+     - 12.7 dB
+     - 17.6 dB
+     - 11.3 dB
+   * - full-scale settling to 0.5 LSB (0.586 mV)
+     - at most 1000 ns
+     - 221 ns
+     - 397 ns
+     - 174 ns
+   * - rejection of VDDA ripple at 100 kHz, code 512
+     - at least 36 dB
+     - 56.0 dB
+     - 53.5 dB
+     - 55.7 dB
+   * - rejection at 1 MHz
+     - at least 20 dB (stretch)
+     - 36.0 dB
+     - 33.6 dB
+     - 37.3 dB
+   * - output noise, 1 Hz to 1 MHz, code 512, estimated from .noise
+     - at most 60 uVrms (stretch)
+     - 12.7 uVrms
+     - 14.4 uVrms
+     - 13.0 uVrms
+   * - VDDA current, worst of codes 0, 512 and 1023
+     - at most 400 uA at tt
+     - 267.9 uA
+     - not run
+     - not run
+   * - start-up, end of a 10 us VDDA ramp to 0.5 LSB, code 512
+     - at most 10 us
+     - 0.007 us
+     - 0.015 us
+     - 0.007 us
+   * - code held after VDDA ramps with VDDD at 0 V (own row)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - test gates on after VDDA ramps with VDDD at 0 V (own row)
+     - at most 0
+     - 0
+     - 0
+     - 0
+   * - movement of V(OUT) - V(lad) over codes 12 to 160 (own row)
+     - at most 0.4 mV
+     - 0.090 mV
+     - 0.048 mV
+     - 0.373 mV
+   * - ladder alone, DNL at lad over codes 12 to 1008 (own row)
+     - at most 0.15 LSB
+     - 0.0835 LSB
+     - 0.0798 LSB
+     - 0.0923 LSB
+   * - sequencer testbench failures at 10 bits (Icarus)
+     - at most 0
+     - 0
+     - one run
+     - one run
+   * - sequencer unknown outputs after reset (Icarus)
+     - at most 0
+     - 0
+     - one run
+     - one run
+   * - sequencer routed at 10 bits, setup slack
+     - at least 0 ns
+     - 1.645 ns
+     - one run
+     - one run
+   * - sequencer routed at 10 bits, hold slack
+     - at least 0 ns
+     - 0.126 ns
+     - one run
+     - one run
+   * - sequencer routed at 10 bits, violations
+     - at most 0
+     - 0
+     - one run
+     - one run
+
+func and testpath co-simulate the 10-bit sequencer (build/seq/wesel_seq10.vvp) with the whole
+macro. Their six runs take 9 to 18 minutes each here, so they run outside CI from
+offline/wesel10.toml, without mismatch, on 2026-12-26 (``signoff sim`` of signoff/wesel10.toml with
+that file's bench entries).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 18 14 14 14
+
+   * - figure
+     - limit
+     - tt
+     - slow_cold
+     - fast_hot
+   * - whole macro with its sequencer, endpoint-fit error over the stepped codes
+     - at most 1 LSB
+     - 0.092 LSB
+     - 0.088 LSB
+     - 0.304 LSB
+   * - buffered test path against OUT, codes 1008, 12 and 512
+     - at most 0.25 LSB
+     - 0.158 LSB
+     - 0.173 LSB
+     - 0.147 LSB
+   * - ladder test path against lad
+     - reported
+     - 0.057 LSB
+     - 0.063 LSB
+     - 0.057 LSB
+
+At fast_hot func reads 0.30 LSB because OUT sits 0.135 mV high at code 12, the buffer's error at the
+lowest fitted code, which tilts the endpoint line. The INL and DNL rows and the model's agreement
+have no figure. Wesel10's lin (benches/w10/lin10.sp, all 1024 codes with a 0.5 us hold) stopped at
+tt with a time step too small in the ATEST pad's diodes at 124.5 us and at 106.5 us, and with rshunt
+added it had not finished after the 30 minutes that the sign-off allows a run.
+
+The segmented ladder alone (ladder bench, DC sweep of every code with the switch gates at VDDA
+through 1 kohm and the references behind 2 ohm) gives an INL of 0.160 LSB and a DNL of 0.084 LSB at
+tt, worst at the first carry (127 to 128). With ideal references a scratch run of the same deck gave
+0.020 LSB and 0.027 LSB, the switches' share, equal at every thermometer carry. The references' 2 ohm
+sources carry up to 238.1 uA (code 469, the same deck with the VREFH current saved, tt), which bows
+the transfer by about 0.16 LSB and adds about 0.057 LSB of DNL at the first carry, a share that the
+plan's DNL budget does not name.
+
+.. list-table:: Budget against the measured split
+   :header-rows: 1
+   :widths: 30 14 28 28
+
+   * - budget
+     - limit
+     - plan
+     - measured
+   * - INL
+     - 1 LSB
+     - ladder mismatch 0.30, switches 0.08, reference sources 0.16, buffer at low codes 0.30
+     - all of them in 1000 drawn ladders: 0.480 LSB at worst (fast_hot); switches 0.020, switches
+       and sources 0.160 (ladder alone, tt); buffer 0.373 mV, 0.32 LSB (buffer_bend, fast_hot)
+   * - DNL
+     - 0.5 LSB
+     - ladder mismatch 0.30, switches 0.05, buffer 0.05
+     - all of them in 1000 drawn ladders: 0.332 LSB at worst (slow_cold); switches 0.027, switches
+       and sources 0.084 (ladder alone, tt)
+   * - settling to 0.586 mV, slow_cold
+     - 1000 ns
+     - 910 ns in five parts
+     - full-scale 397 ns (settle, CI run)
+   * - buffered test path
+     - 0.29 mV
+     - about 0.21 mV
+     - 0.203 mV, slow_cold (testpath, outside CI)
+
+The linearity yield at 10 bits (``python3 -m wesel.ladder_yield ... --bits 10``, 1000 drawn ladders
+a corner, seed 1) takes the unit spread of Wesel's model bench, pooled over its four samples a corner
+in the CI run, over root 2 for the twice larger unit, with the switches of sample 1 and the buffer
+transfer of each sample in turn.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - unit sigma
+     - INL median
+     - INL worst
+     - DNL median
+     - DNL worst
+     - yield
+   * - tt
+     - 0.061%
+     - 0.204 LSB
+     - 0.368 LSB
+     - 0.139 LSB
+     - 0.322 LSB
+     - 1000 of 1000
+   * - slow_cold
+     - 0.061%
+     - 0.200 LSB
+     - 0.419 LSB
+     - 0.136 LSB
+     - 0.332 LSB
+     - 1000 of 1000
+   * - fast_hot
+     - 0.061%
+     - 0.331 LSB
+     - 0.480 LSB
+     - 0.144 LSB
+     - 0.311 LSB
+     - 1000 of 1000
+
+OUT rests about 3 mV above VREFL at code 0 (the buffer's rest level), which is above Wesel10's code 1
+(1.4 mV to 2.2 mV), so the transfer falls from code 0 to code 1, where OUT creeps with a time
+constant of about 2 us (design failure note "Code-0 rest level above code 1 in Wesel10"). Codes 0 to
+11 lie outside the fitted range, and settle10's steps into and out of code 0 took 915 ns to 986 ns,
+with no row on them. At fast_hot the operating points at code 12 of stab and bend converge only
+through gmin stepping, with or without the benches' guesses. During the VDDA ramp of start-up OUT
+overshoots by up to 228 mV (slow_cold, VDDA near 2.4 V) and settles before the ramp ends.
+
 Curves
 ------
 
 Each curve is drawn by ``python3 doc/plots.py build/signoff/wesel/spec`` from the CI run's bench
-outputs, the linearity from the model folder of tt sample 1 as the rerun with commit 7a54da3 wrote
-it.
+outputs, the linearity from the model folder of tt sample 1. Drawn again from the CI run of fcd5aea,
+they came out byte for byte as they were drawn from the earlier run of 64e2031.
 
 .. figure:: wesel_linearity.png
 
@@ -706,11 +948,15 @@ it.
 Not met or not simulated
 ------------------------
 
-Every row of the specification and of the project's own is met at every corner in the CI run, the
-model's rows in the rerun described above. The following are not met, not simulated or not bound:
+Every row of Wesel's specification and of the project's own is met at every corner in the CI run.
+The following are not met, not simulated or not bound:
 
-* CI's simulations took 45,985 core-seconds and 132 minutes in the CI run on this machine's 8 cores, against the
-  10,000 that the plan allows every configuration today. The item stands in signoff/pending.
+* CI's simulations took 39,908 core-seconds and 105 minutes in the CI run on this machine's 8 cores,
+  against the 12,000 that the plan allows every configuration with the 10-bit variant, so Wesel10's
+  lin, func and testpath run outside CI. The item stands in signoff/pending.
+* Wesel10's INL, DNL and model agreement have no figure, because its lin has not finished a run, and
+  its entry bench and the layouts of its segmented ladder and 1 kohm test mux are not built (see
+  Wesel10 above and signoff/pending).
 
 * The benches assemble the analog pad on ATEST from the kit's clamps, diode cells and guard rings
   without its two dantenna parts (the DCNDiode and the small diode of the secondary protection),

@@ -292,7 +292,9 @@ extracted and mismatch where the rows ask for it.
        block decks, which drops those repeats, is the next step. The rebuilt model bench reads lin's records of the same sample
        and takes about 30 s a run. With every leaf drawn and extracted, the CI run of 64e2031 took
        45,985 core-seconds and 132 minutes on this session's machine, where a lin run takes about
-       600 s, and ci_core_seconds in signoff/pending records it.
+       600 s, and ci_core_seconds in signoff/pending records it. The CI run of fcd5aea, with
+       Wesel10's configuration added and its lin, func and testpath kept out, took 39,908
+       core-seconds (wesel 37,094, wesel10 1,768) and 106 minutes.
    * - R15
      - critical
      - At code 0 the loop rails and the driver's gate winds up to about 1.1 V. Steps out of code 0
@@ -321,17 +323,29 @@ extracted and mismatch where the rows ask for it.
      - serious
      - Wesel10's bound on V(OUT) - V(lad) over codes 12 to 160 was tighter than the shared buffer.
      - 0.4 mV, Wesel's own bound, in the 10-bit variant's budget.
-     - Belongs to the 10-bit variant, which is not built yet (signoff/pending, wesel10).
+     - Wesel10's row buffer_bend (at most 0.4 mV) of the project's own: bend10 holds lad by a
+       source over the levels of codes 12 to 160 without mismatch and prints the movement of
+       V(OUT) - V(lad). The CI run of fcd5aea: 0.373 mV at fast_hot, 0.090 mV at tt and 0.048 mV
+       at slow_cold. Wesel10's lin, whose records of lad and OUT would give it over the same codes,
+       has not finished a run (signoff/pending).
    * - R17
      - serious
      - A halved path gate for Wesel10 would double the gate's charge at test entry.
      - The gate stays and the isolation resistor becomes a value of each product.
-     - Belongs to the 10-bit variant, which is not built yet (signoff/pending, wesel10).
+     - wesel_testmux10 is Wesel's test mux with the isolation resistor's length halved (1 kohm),
+       netlisted from Wesel's by the Makefile, and the path gates are Wesel's. The CI run of fcd5aea:
+       Wesel10's phase margin with the test path and tester load at least 66.7 deg (fast_hot). testpath10, run
+       outside CI for its cost: the buffered path within 0.173 LSB of OUT (slow_cold, no mismatch).
+       Wesel's entry row is unchanged; Wesel10's entry bench is not built (signoff/pending,
+       wesel10_entry).
    * - R18
      - minor
      - The segmented ladder's peak reference current and switch DNL were understated.
      - Corrected in the 10-bit variant's plan and budget.
-     - Belongs to the 10-bit variant, which is not built yet (signoff/pending, wesel10).
+     - tests/test_model10.py: the model's peak VREFH current is at code 469, 238.58 uA with 2 ohm
+       sources, equal to a hand solution of the same ladder, and the switch DNL at a thermometer
+       carry is within 5% of (256/3) r/2R at 6 ohm. A DC sweep of the segmented ladder alone at tt
+       gave 238.1 uA at code 469 (ladder10_dnl's deck with the VREFH current saved, 2026-12-26).
    * - R19
      - serious
      - The model's buffer part was read from the same lin transient that it is judged against.

@@ -49,14 +49,9 @@ shifter and the test mux. Every macro bench simulates all five extracted (capaci
 estimated wire loads only on the nets between the leaves in spice/wesel_analog.spice. Each drawn
 leaf also has a sign-off configuration of its own. Limits are the specification's.
 
-The extracted figures come from `bash .ci/run` on a clean clone of commit 64e2031 on 2026-12-26
+The extracted figures come from `bash .ci/run` on a clean clone of commit fcd5aea on 2026-12-26
 (the CI run), which ran lin with 10 fixed-seed mismatch samples a corner, ladder_entry, the model
-bench and settle_code0 with 4, and the rest without mismatch. In that run the model and ladder
-benches stopped at slow_cold on an operating point that needed gmin stepping, and the model's
-code-by-code row missed at fast_hot. Commit 7a54da3 mends both (design failure note "Model at
-fast_hot and on the extracted leaves"), and the rows marked rerun come from the same bench
-commands run with that commit on the CI run's own folders of the same samples; they were not run
-again through a whole CI run. The schematic figures come from `signoff sim` with `--schematic` on the
+bench and settle_code0 with 4, and the rest without mismatch. The schematic figures come from `signoff sim` with `--schematic` on the
 working tree of commit 64e2031, run at low priority beside the CI run (the schematic run,
 2026-12-26). Its model and ladder benches ran with the model bench of 7a54da3. In that run lin
 reached the 30-minute limit of a run in 16 of its 30 runs and the co-simulated benches found no
@@ -79,11 +74,11 @@ number draws differently on the schematic and on the extracted leaves.
 | whole macro with its sequencer, at tt | at most 1 LSB | not run | 0.0256 LSB, tt | met |
 | whole macro with its sequencer | at most 1 LSB | not run | 0.0659 LSB, fast_hot | met |
 | start-up after a 10 us VDDA ramp | at most 10 us | 0.015 us, slow_cold | 0.015 us, slow_cold | met |
-| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | 0.00394 LSB, slow_cold sample 1 | 0.0027 LSB, fast_hot sample 2 (rerun) | met |
+| model INL against the transistor INL of the same sample, 4 samples | at most 0.25 LSB | 0.00394 LSB, slow_cold sample 1 | 0.00266 LSB, fast_hot sample 2 | met |
 | sequencer testbench failures (Icarus) | at most 0 count | not run | 0 count, tt | met |
 | sequencer unknown outputs after reset (Icarus) | at most 0 count | not run | 0 count, tt | met |
-| sequencer routed, setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not run | 1.63 ns, tt | met |
-| sequencer routed, hold slack | at least 0 ns | not run | 0.122 ns, tt | met |
+| sequencer routed, setup slack at the slow and fast corners with a 5% derate | at least 0 ns | not run | 1.64 ns, tt | met |
+| sequencer routed, hold slack | at least 0 ns | not run | 0.114 ns, tt | met |
 | sequencer routed, violations | at most 0 count | not run | 0 count, tt | met |
 
 Rows of the project's own:
@@ -92,7 +87,6 @@ Rows of the project's own:
 |---|---|---|---|---|
 | overshoot of the full-scale rise and fall | at most 120 mV | 68.4 mV, fast_hot | 62.1 mV, fast_hot | met |
 | steps into and out of code 0 to 0.5 LSB, 4 samples | at most 1000 ns | 460.0 ns, fast_hot sample 4 | 436.9 ns, fast_hot sample 4 | met |
-| steps into and out of code 0 to 0.5 LSB at slow_cold without mismatch | at most 1000 ns | 395.8 ns, slow_cold | 389.7 ns, slow_cold (settle printed it; the row came after the CI run) | met |
 | every step of settle to 0.586 mV | at most 1000 ns | 807.4 ns, slow_cold | 772.2 ns, slow_cold | met |
 | unity-gain frequency at codes 128 and 252 | at least 7 MHz | 7.38 MHz, slow_cold | 7.61 MHz, slow_cold | met |
 | gain margin | at least 10 dB | 14.0 dB, fast_hot | 13.2 dB, fast_hot | met |
@@ -107,10 +101,11 @@ Rows of the project's own:
 | clocks from the buffered to the ladder enable after entry | at least 50 clocks | not run | 52.0 clocks, tt sel=1 | met |
 | input pair above saturation at codes 0 and 3, both halves, 10 samples | at least 0.05 V | not run | 0.19 V, fast_hot sample 2 | met |
 | buffer random offset at code 128, one sigma of 10 samples | at most 0.7 mV | not run | 0.477 mV, fast_hot, sigma of 10 samples | met |
-| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | 0.0074 LSB, fast_hot sample 4 | 0.0072 LSB, fast_hot sample 4 (rerun) | met |
-| ladder DNL at lad without mismatch (model of the ladder's operating points) | at most 0.05 LSB | 0.0385 LSB, fast_hot | 0.0385 LSB, fast_hot (rerun) | met |
-| VREFH switch resistance | at most 10 ohm | 6.79 ohm, slow_cold | 6.79 ohm, slow_cold (rerun) | met |
-| VREFL switch resistance | at most 10 ohm | 6.61 ohm, fast_hot | 6.61 ohm, fast_hot (rerun) | met |
+| model INL against transistor INL, code by code, 4 samples | at most 0.01 LSB | 0.0074 LSB, fast_hot sample 4 | 0.00723 LSB, fast_hot sample 4 | met |
+| ladder DNL at lad without mismatch (model of the ladder's operating points) | at most 0.05 LSB | 0.0385 LSB, fast_hot | 0.0384 LSB, fast_hot | met |
+| VREFH switch resistance | at most 10 ohm | 6.79 ohm, slow_cold | 6.79 ohm, slow_cold | met |
+| VREFL switch resistance | at most 10 ohm | 6.61 ohm, fast_hot | 6.61 ohm, fast_hot | met |
+| steps into and out of code 0 to 0.5 LSB at slow_cold without mismatch | at most 1000 ns | not run | 389.7 ns, slow_cold | met |
 
 Each drawn leaf alone, from its own configuration in the CI run (extracted) and from `signoff sim`
 with `--schematic` on commit 64e2031 (schematic):
@@ -139,16 +134,9 @@ The supply current is bound at tt only, and offset and gain error are reported, 
 datasheet).
 
 The project is signed off only when `signoff run` ends in SIGNOFF PASS on every configuration in
-signoff/. In the CI run wesel_ladder, wesel_ls and wesel_testmux ended in SIGNOFF PASS. wesel
-ended in SIGNOFF FAIL on the model's and ladder benches' operating points at slow_cold and on the
-planted fault that depends on them, and wesel_core in SIGNOFF FAIL because its fault rz_left_out
-met a guess for a node that the fault removes. Commit 7a54da3 and the one after it mend both, as
-checked by the bench reruns above and by stab on a patched copy of the core (phase margin 44.9 deg
-at tt and 40.6 deg at fast_hot, so the fault is caught). On a clean clone of commit 5c20edf,
-wesel_core ended in SIGNOFF PASS with both faults caught, and `signoff sim signoff/wesel.toml model
-ladder --corner slow_cold` met every model and ladder row (model_inl_code 0.0064 LSB, sample 4).
-No later whole CI run was made in this session. signoff/pending keeps the pad's two dantenna parts, CI's core-seconds and the 10-bit
-variant.
+signoff/. In the CI run wesel, wesel_core, wesel_ladder, wesel_ls and wesel_testmux ended in
+SIGNOFF PASS, with every planted fault caught, and wesel10 in SIGNOFF OPEN with every open item in
+signoff/pending (below).
 
 ## Layout
 
@@ -158,6 +146,57 @@ floorplan and the reasons for it). The pictures are drawn from the GDS by layout
 | core (bias and buffer) | ladder | level shifter | test mux |
 |---|---|---|---|
 | ![core](doc/wesel_core_layout.png) | ![ladder](doc/wesel_ladder_layout.png) | ![level shifter](doc/wesel_ls_layout.png) | ![test mux](doc/wesel_testmux_layout.png) |
+
+## Wesel10
+
+Wesel10 is the 10-bit member of the family (1.171875 mV a step), with its own segmented ladder and
+analog top, and Wesel's bias, buffer, level-shifter cell and test mux (with a 1 kohm isolation
+resistor in place of 2 kohm). Seven thermometer legs carry the top three bits and a 7-bit R-2R
+section the rest, 37 units of twice Wesel's area, and the sequencer at WIDTH 10 registers the seven
+leg lines and seven bits, turning the legs on alternately about the row's centre. The datasheet's
+Wesel10 section gives the design. The segmented ladder and the 1 kohm test mux are not drawn yet, so
+they are simulated from their schematics, with the shared leaves extracted.
+
+Figures from the CI run (signoff/wesel10.toml, without mismatch), and for the rows that CI cannot
+afford from `signoff sim` with the bench entries of offline/wesel10.toml on 2026-12-26:
+
+| row | limit | figure | status |
+|---|---|---|---|
+| INL, codes 12 to 1008, with mismatch | at most 1 LSB | no run finished | pending |
+| DNL, codes 12 to 1008, with mismatch | at most 0.5 LSB | no run finished | pending |
+| rejection of VDDA ripple at 100 kHz | at least 36 dB | 53.5 dB, slow_cold | met |
+| phase margin into 5 pF | at least 55 deg | 64.3 deg, fast_hot | met |
+| phase margin with the test path and tester load | at least 45 deg | 66.7 deg, fast_hot | met |
+| full-scale settling to 0.5 LSB (0.586 mV) | at most 1000 ns | 397.1 ns, slow_cold | met |
+| buffered test path against OUT | at most 0.25 LSB | 0.173 LSB, slow_cold (outside CI) | met outside CI, pending |
+| VDDA current, at tt | at most 400 uA | 267.9 uA, tt | met |
+| output noise, 1 Hz to 1 MHz (stretch, estimated from .noise) | at most 60 uVrms | 14.4 uVrms, slow_cold | met |
+| rejection at 1 MHz (stretch) | at least 20 dB | 33.6 dB, slow_cold | met |
+| whole macro with its sequencer, at tt | at most 1 LSB | 0.092 LSB, tt (outside CI) | met outside CI, pending |
+| whole macro with its sequencer | at most 1 LSB | 0.304 LSB, fast_hot (outside CI) | met outside CI, pending |
+| start-up after a 10 us VDDA ramp | at most 10 us | 0.015 us, slow_cold | met |
+| model INL against the transistor INL, 3 samples | at most 0.25 LSB | no run finished | pending |
+| 10-bit sequencer testbench failures (Icarus) | at most 0 count | 0 count, tt | met |
+| 10-bit sequencer unknown outputs after reset (Icarus) | at most 0 count | 0 count, tt | met |
+| 10-bit sequencer routed, setup slack | at least 0 ns | 1.65 ns, tt | met |
+| 10-bit sequencer routed, hold slack | at least 0 ns | 0.126 ns, tt | met |
+| 10-bit sequencer routed, violations | at most 0 count | 0 count, tt | met |
+| gain margin (own row) | at least 10 dB | 11.3 dB, fast_hot | met |
+| code after VDDA ramps with VDDD at 0 V (own row) | at most 0 code | 0 code, tt | met |
+| test gates on after VDDA ramps with VDDD at 0 V (own row) | at most 0 count | 0 count, tt | met |
+| movement of V(OUT) - V(lad) over codes 12 to 160 (own row) | at most 0.4 mV | 0.373 mV, fast_hot | met |
+| ladder alone, DNL at lad without mismatch (own row) | at most 0.15 LSB | 0.0923 LSB, fast_hot | met |
+
+signoff/wesel10.toml ends in SIGNOFF OPEN. INL, DNL and the model's agreement wait for Wesel10's lin,
+whose transient over 1024 codes has not finished a run (it stops on a time step too small in the
+ATEST pad's diodes), and func and testpath run outside CI for their cost. OUT's rest level at code 0
+lies above Wesel10's code 1, and the entry bench and the layouts of the two new cells are not built.
+signoff/pending gives each with its figures.
+
+The linearity yield at 10 bits (wesel.ladder_yield with --bits 10, 1000 drawn segmented ladders a
+corner, seed 1) was taken from the model bench folders of the CI run, with the unit spread of
+Wesel's four samples a corner over root 2 (0.061%). Every drawn ladder met both limits at every
+corner, with the worst INL 0.480 LSB (fast_hot) and the worst DNL 0.332 LSB (slow_cold).
 
 ## Getting started
 
@@ -172,7 +211,8 @@ make rules      # the project's own LU.b and wide-metal spacing measurements and
                 # on those six files
 make crossings  # each block's shortest bench at the crossings of the ranges (outside CI, about 15 minutes)
 make mismatch   # lin with 30 mismatch samples a corner on seed 7 (outside CI, about two hours on 2 cores)
-make yield      # the model bench at every corner, then INL and DNL yield over 1000 drawn ladders a corner
+make yield      # the model bench at every corner, then INL and DNL yield over 1000 drawn ladders a corner,
+                # for Wesel and for Wesel10
 ```
 
 `bash .ci/run` is the continuous-integration job. It runs `make test`, builds the netlists, the
@@ -180,14 +220,13 @@ sequencer and every layout, runs the rule scripts and the connectivity check on 
 runs `signoff run` whole on every configuration in signoff/ (the macro, the drawn core and each
 drawn leaf), and prints each configuration's wall time and CPU seconds (user plus system time of
 every child process), their total, signoff/pending and its own running time. The simulations of
-every configuration together are budgeted at about 10,000 core-seconds today and 12,000 with the
-10-bit variant. In the CI run they took 45,985 core-seconds and 132 minutes on this machine's 8
-cores (wesel 44,870 in 128 minutes, wesel_core 102, wesel_ladder 752, wesel_ls 212, wesel_testmux
-48), far over that budget and over the two hours that CI may take. A lin run without mismatch at tt
-took 598 s here on this commit, where the machine of the earlier sessions ran the same bench at
-slow_cold in 103 s to 109 s on a netlist with only the core extracted. The figure stands in
-signoff/pending. The sequencer's flow
-(`bash flow/run.sh`) runs inside the macro's sign-off as the bench flow and reads the detailed
+every configuration together are budgeted at about 12,000 core-seconds with the 10-bit variant.
+In the CI run they took 39,908 core-seconds and 105 minutes on this machine's 8 cores (wesel 37,094
+in 96 minutes, wesel10 1,768, wesel_core 117, wesel_ladder 702, wesel_ls 178, wesel_testmux 51),
+over that budget, and the whole run took 106 minutes of the two hours that CI may take. For its
+first 40 minutes the machine also ran two to four other simulations of this session. Wesel10's lin,
+func and testpath are kept out of CI for that reason, and the figure stands in signoff/pending. The
+sequencer's flow (`bash flow/run.sh`) runs inside the macro's sign-off as the bench flow and reads the detailed
 router's own violation count from its metrics.
 
 | tool | use |
@@ -206,14 +245,15 @@ router's own violation count from its metrics.
 
 | folder | contents |
 |---|---|
-| xschem/ | leaf schematics and symbols, and the script that typed out the ladder, a regular array |
+| xschem/ | leaf schematics and symbols, and the scripts that typed out the two ladders, regular arrays, with the drawing module that they share |
 | layout/ | one Magic script a drawn cell (the core, the ladder, the level shifter, the test mux), the drawing procs that they share, the GDS finishing step and the layout figures' script |
-| spice/ | wesel_analog, the hand-written level above the leaves with estimated wire loads on the nets between them |
+| spice/ | wesel_analog and wesel10_analog, the hand-written levels above the leaves with estimated wire loads on the nets between them |
 | rtl/ | the sequencer |
 | flow/ | the sequencer's OpenROAD flow script, its configuration and constraints |
-| benches/ | ngspice decks, one a figure group, and their shared fixture; the sequencer's Icarus testbench in benches/seq/ |
+| benches/ | ngspice decks, one a figure group, and their shared fixture; Wesel10's decks in benches/w10/; the sequencer's Icarus testbench in benches/seq/ |
 | wesel/ | the linearity and settling extractors, the error and noise model with its bench and yield script, the two rule scripts (LU.b, wide-metal spacing) and the metal-connectivity check |
-| signoff/ | the sign-off configurations of the macro, the drawn core and each drawn leaf, the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the macro, Wesel10, the drawn core and each drawn leaf, the locked limits and the pending list |
+| offline/ | Wesel10's benches that CI cannot afford (lin, func, testpath), run by `signoff sim offline/wesel10.toml BENCH` |
 | crossings/ | the configuration of the passive crossings, outside CI |
 | tests/ | pytest cases, their recorded inputs in tests/cases/, and the planted faults in tests/faults/ |
 | doc/ | the datasheet and its curves, the design review, the layout, the crossings, the mismatch record and notes on design failures |
