@@ -804,6 +804,10 @@ Every figure in the table below comes from the CI run (signoff/wesel10.toml, wit
      - one run
      - one run
 
+The planted fault of this configuration, therm_decoder_late, turns the leg at position 2 on at
+code 512 and not 384. The sequencer's bench at 10 bits (row seq_bench) fails on it, as the CI run's
+fault check shows.
+
 func and testpath co-simulate the 10-bit sequencer (build/seq/wesel_seq10.vvp) with the whole
 macro. Their six runs take 9 to 18 minutes each here, so they run outside CI from
 offline/wesel10.toml, without mismatch, on 2026-12-26 (``signoff sim`` of signoff/wesel10.toml with

@@ -187,6 +187,11 @@ afford from `signoff sim` with the bench entries of offline/wesel10.toml on 2026
 | movement of V(OUT) - V(lad) over codes 12 to 160 (own row) | at most 0.4 mV | 0.373 mV, fast_hot | met |
 | ladder alone, DNL at lad without mismatch (own row) | at most 0.15 LSB | 0.0923 LSB, fast_hot | met |
 
+The planted fault therm_decoder_late (tests/faults/therm_decoder_late.patch) takes the line of the
+leg at position 2 from the rank-3 comparison, so that leg turns on at code 512 and not 384. The
+sequencer's own bench at 10 bits catches it against its reference model (row seq_bench), as the CI
+run's fault check shows.
+
 signoff/wesel10.toml ends in SIGNOFF OPEN. INL, DNL and the model's agreement wait for Wesel10's lin,
 whose transient over 1024 codes has not finished a run (it stops on a time step too small in the
 ATEST pad's diodes), and func and testpath run outside CI for their cost. OUT's rest level at code 0
