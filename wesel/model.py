@@ -144,14 +144,18 @@ def thermal_noise_vrms(resistance, temperature_c, low_hz, high_hz):
     return math.sqrt(thermal_density(resistance, temperature_c) * (high_hz - low_hz))
 
 
-def predict(ladder, buffer=None):
-    """OUT at every code, with the endpoint-fit figures over codes 3 to 252."""
-    lad = ladder_output(ladder)
+def prediction(lad, buffer, vref, bits=BITS):
+    """OUT from V(lad) at every code through the buffer, with its endpoint-fit figures."""
     out = buffer.output(lad) if buffer is not None else lad
-    result = linearity(dict(enumerate(out)), ladder.vref)
+    result = linearity(dict(enumerate(out)), vref, bits=bits)
     return Prediction(out=out, lad=lad, inl_lsb=result.inl_lsb, dnl_lsb=result.dnl_lsb,
                       offset_lsb=result.offset_lsb, gain_error_lsb=result.gain_error_lsb,
                       inl=result.inl, dnl=result.dnl)
+
+
+def predict(ladder, buffer=None):
+    """OUT at every code, with the endpoint-fit figures over codes 3 to 252."""
+    return prediction(ladder_output(ladder), buffer, ladder.vref)
 
 
 def code_by_code_error(model_inl, transistor_inl, first=FIRST_CODE, last=LAST_CODE):

@@ -4,8 +4,8 @@ from dataclasses import dataclass, replace
 
 import numpy as np
 
-from wesel.linearity import WIDTHS, linearity
-from wesel.model import Prediction
+from wesel.linearity import WIDTHS
+from wesel.model import prediction
 
 BITS = 10
 SECTION_BITS = 7
@@ -153,12 +153,7 @@ def output_resistance(ladder, code, order=ORDER):
 
 def predict(ladder, buffer=None, order=ORDER):
     """OUT at every code, with the endpoint-fit figures over codes 12 to 1008."""
-    lad = ladder_output(ladder, order=order)
-    out = buffer.output(lad) if buffer is not None else lad
-    result = linearity(dict(enumerate(out)), ladder.vref, bits=BITS)
-    return Prediction(out=out, lad=lad, inl_lsb=result.inl_lsb, dnl_lsb=result.dnl_lsb,
-                      offset_lsb=result.offset_lsb, gain_error_lsb=result.gain_error_lsb,
-                      inl=result.inl, dnl=result.dnl)
+    return prediction(ladder_output(ladder, order=order), buffer, ladder.vref, BITS)
 
 
 def from_wesel(ladder, units=None):
