@@ -140,14 +140,16 @@ Electrical characteristics
 --------------------------
 
 Every figure with a limit below comes from ``bash .ci/run`` on a clean clone of commit fcd5aea on
-2026-12-26 (the CI run). In the CI run every leaf is simulated from its
-drawn and extracted layout (capacitance only), so every macro figure is marked extracted. A corner
-at which no row runs the bench reads "not run". Figures marked model come from the Python model,
-and those marked core from the drawn core alone. The figures that no row of the CI run judges
-(offset and gain error, the linearity yield) come from ``signoff run signoff/wesel.toml`` on commit
-88c7322 on 2026-12-25 (the datasheet run), an earlier design with schematic leaves, and were not
-run again. Limits are the specification's, and rows marked own are the project's own. Where a
-figure has mismatch samples, the cell gives the worst of them.
+2026-12-26 (the CI run). In the CI run every leaf is simulated from its drawn and extracted layout
+(capacitance only), so every macro figure of the CI run is marked extracted. A corner at which no
+row runs the bench reads "not run". Figures marked model come from the Python model, and those
+marked core from the drawn core alone. The figures that no row of the CI run judges come from commit
+88c7322 on 2026-12-25, an earlier design, and were not run again on the design as it stands: offset
+and gain error from lin in ``signoff run signoff/wesel.toml`` (the datasheet run), in which the
+buffer and its bias were simulated from their drawn and extracted layouts and the ladder, the level
+shifters and the test mux from their schematics, and the linearity yield from ``make yield``. Their
+rows and the yield section below give that source. Limits are the specification's, and rows marked
+own are the project's own. Where a figure has mismatch samples, the cell gives the worst of them.
 
 .. list-table:: Corners
    :header-rows: 1
@@ -207,25 +209,25 @@ Static
      - 0.017 LSB
      - 0.014 LSB
      - 0.042 LSB
-     - extracted, lin
+     - lin, datasheet run of 88c7322 (earlier design)
    * - offset, range over 10 samples
      - reported
      - -0.153 to 0.165 LSB
      - -0.144 to 0.170 LSB
      - -0.119 to 0.183 LSB
-     - extracted, lin
+     - lin, datasheet run of 88c7322 (earlier design)
    * - gain error, without mismatch
      - reported
      - -0.076 LSB
      - -0.062 LSB
      - -0.127 LSB
-     - extracted, lin
+     - lin, datasheet run of 88c7322 (earlier design)
    * - gain error, range over 10 samples
      - reported
      - -0.084 to -0.068 LSB
      - -0.087 to -0.057 LSB
      - -0.137 to -0.119 LSB
-     - extracted, lin
+     - lin, datasheet run of 88c7322 (earlier design)
    * - buffer random offset at code 128, one sigma of 10 samples
      - own, at most 0.7 mV
      - 0.456 mV
